@@ -1,0 +1,44 @@
+DESIGNS := fcamp
+BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist benches layout test clean
+.DELETE_ON_ERROR:
+
+all: netlist benches layout
+
+netlist: $(DESIGNS:%=build/netlist/%.spice)
+
+benches: $(BENCHES:%=build/benches/%.spice)
+
+layout: $(DESIGNS:%=build/gds/%.gds)
+
+.SECONDEXPANSION:
+build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+build/benches/%.spice: benches/%.sch $(wildcard design/*/*.sym) | xschem-home
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@
+
+build/gds/%.gds: build/netlist/%.spice layout/%.tcl layout/lib.tcl
+	@mkdir -p $(@D) build/lef build/layout/$*
+	cd build/layout/$* && NETLIST=$(CURDIR)/$< OUT=$(CURDIR)/build CELL=$* \
+	    $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -s $@
+
+.PHONY: xschem-home
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
+
+test: all
+	tests/run
+	@for d in $(DESIGNS); do signoff run signoff/$$d.toml || status=1; done; \
+	echo "pending:"; cat signoff/pending; exit $${status:-0}
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+#!/usr/bin/env tclsh
+# first sizing of fcamp by the nine steps, and the schematic that follows from it
+# usage: tclsh design/fcamp/size.tcl ?output.sch?
+
+source [file join [file dirname [info script]] .. schwrite.tcl]
+
+# process constants, tt and 27 C, L = 1 um (doc/fcamp_sizing.rst gives the run)
+set kpn 107e-6
+set kpp 45e-6
+set vtn 0.77
+set vtp 0.98
+
+# targets
+set vdd 5.0
+set cload 10e-12
+set slew 13e6
+set gb_tt 14.5e6
+set ratio 1.23
+set vsat_p 0.13
+set vsat_n 0.11
+set gm_ratio 0.9
+set margin_p 6
+set margin_n 6
+
+proc snap {w nf} {
+    # whole fingers on a 0.01 um grid
+    set finger [expr {round(100.0 * $w / $nf) / 100.0}]
+    return [format %g [expr {$finger * $nf}]]
+}
+
+proc fingers {s nf} {
+    # whole-micron fingers for the large devices, at L = 1 um
+    return [expr {$nf * round($s / $nf)}]
+}
+
+# step 1: slew rate
+set i3 [expr {$slew * $cload}]
+
+# step 2: folding currents
+set i4 [expr {$ratio * $i3}]
+set i6 [expr {$i4 - $i3 / 2.0}]
+
+# step 3: upper output range
+set s4 [expr {2.0 * $i4 / ($kpp * $vsat_p ** 2)}]
+set s6 [expr {2.0 * $i6 / ($kpp * $vsat_p ** 2)}]
+
+# step 4: lower output range
+set s10 [expr {2.0 * $i6 / ($kpn * $vsat_n ** 2)}]
+
+# step 5: gb, with the moderate-inversion shortfall of gm1 against the square law
+set gm1 [expr {2.0 * 3.14159265 * $gb_tt * $cload}]
+set s1 [expr {$gm1 ** 2 / ($kpn * $i3) / $gm_ratio ** 2}]
+
+# step 6: tail source, one unit of mb1 for every 10 uA
+set ibias 10e-6
+set units3 [expr {round($i3 / $ibias)}]
+
+foreach {label value} [list I3 $i3 I4 $i4 I6 $i6 S4 $s4 S6 $s6 S10 $s10 gm1 $gm1 S1 $s1] {
+    puts [format "%-4s %g" $label $value]
+}
+
+set w1 [fingers $s1 10]
+set w4 [fingers $s4 20]
+set w6 [fingers $s6 10]
+set w10 [fingers $s10 10]
+set wunit 8
+
+# replicas at a fraction of their devices' current
+set f20 [expr {20e-6 / $i4}]
+set f10 [expr {10e-6 / $i4}]
+set f5 [expr {5e-6 / $i4}]
+set c20 [expr {20e-6 / $i6}]
+set c10 [expr {10e-6 / $i6}]
+set c5 [expr {5e-6 / $i6}]
+
+set devices [list \
+    [list M1 n fl inp tail vss $w1 1 10] \
+    [list M2 n fr inn tail vss $w1 1 10] \
+    [list M3 n tail nb1 vss vss [expr {$units3 * $wunit}] 1 $units3] \
+    [list M4 p fl pb1 vdd vdd $w4 1 20] \
+    [list M5 p fr pb1 vdd vdd $w4 1 20] \
+    [list M6 p cl pb2 fl vdd $w6 1 10] \
+    [list M7 p cr pb2 fr vdd $w6 1 10] \
+    [list M6P p ol pb3 cl vdd 120 1 6] \
+    [list M7P p out pb3 cr vdd 120 1 6] \
+    [list M8P n ol nb3 mg vss 60 1 4] \
+    [list M9P n out nb3 mr vss 60 1 4] \
+    [list M8 n mg nb2 sl vss $w10 1 10] \
+    [list M9 n mr nb2 sr vss $w10 1 10] \
+    [list M10 n sl mg vss vss $w10 1 10] \
+    [list M11 n sr mg vss vss $w10 1 10] \
+    [list MB1 n nb1 nb1 vss vss $wunit 1 1] \
+    [list MB2 n pb1 nb1 vss vss [expr {2 * $wunit}] 1 2] \
+    [list MB3 p q1 pb1 vdd vdd [snap [expr {$w4 * $f20}] 1] 1 1] \
+    [list MB4 p pb1 pb2 q1 vdd [snap [expr {$w6 * $c20}] 1] 1 1] \
+    [list MB5 n pb2 nb1 vss vss $wunit 1 1] \
+    [list MB6 p q2 pb2 vdd vdd [snap [expr {$w4 * $f10 / $margin_p}] 1] 1 1] \
+    [list MB7 p pb2 pb2 q2 vdd [snap [expr {$w6 * $c10}] 1] 1 1] \
+    [list MB8 p q3 pb1 vdd vdd [snap [expr {$w4 * $f10}] 1] 1 1] \
+    [list MB9 p nb2 pb2 q3 vdd [snap [expr {$w6 * $c10}] 1] 1 1] \
+    [list MB10 n nb2 nb2 q4 vss [snap [expr {$w10 * $c10}] 1] 1 1] \
+    [list MB11 n q4 nb2 vss vss [snap [expr {$w10 * $c10 / $margin_n}] 1] 1 1] \
+    [list MB12 p q5 pb1 vdd vdd [snap [expr {$w4 * $f5}] 1] 1 1] \
+    [list MB13 p nb3 pb2 q5 vdd [snap [expr {$w6 * $c5}] 1] 1 1] \
+    [list MB14 n nb3 nb3 d1 vss 10 1 1] \
+    [list MB15 n d1 d1 d2 vss 10 1 1] \
+    [list MB16 n d2 d2 vss vss 10 1 1] \
+    [list MB17 n pb3 nb1 vss vss [expr {$wunit / 2}] 1 1] \
+    [list MB18 p pb3 pb3 d3 vdd 20 1 1] \
+    [list MB19 p d3 d3 d4 vdd 20 1 1] \
+    [list MB20 p d4 d4 vdd vdd 20 1 1] \
+    [list MPD1 p pdb pd vdd vdd 2 0.5 1] \
+    [list MPD2 n pdb pd vss vss 1 0.5 1] \
+    [list MPD3 n ibias pdb nb1 vss 4 0.5 1] \
+    [list MPD4 n nb1 pd vss vss 1 0.5 1] \
+    [list MPD5 n nb2 pd vss vss 1 0.5 1] \
+    [list MPD6 n nb3 pd vss vss 1 0.5 1] \
+    [list MPD7 p pb1 pdb vdd vdd 1 0.5 1] \
+    [list MPD8 p pb2 pdb vdd vdd 1 0.5 1] \
+    [list MPD9 p pb3 pdb vdd vdd 1 0.5 1] \
+]
+
+set out [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] fcamp.sch]}]
+sch_write $out $devices {vdd io vss io inp i inn i out o ibias i pd i} \
+    "fcamp, written by design/fcamp/size.tcl"

@@ -1,0 +1,4 @@
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/design
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/benches
+set netlist_type spice

@@ -12,12 +12,12 @@ C {devices/ipin.sym} 100 40 0 0 {name=p_inn lab=inn}
 C {devices/opin.sym} 100 60 0 0 {name=p_out lab=out}
 C {devices/ipin.sym} 100 80 0 0 {name=p_ibias lab=ibias}
 C {devices/ipin.sym} 100 100 0 0 {name=p_pd lab=pd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=M1 W=70 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=M1 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l_M1_20-30 lab=fl}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l_M1_-200 lab=inp}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l_M1_2030 lab=tail}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l_M1_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -200 0 0 {name=M2 W=70 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -200 0 0 {name=M2 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -230 0 1 {name=l_M2_20-30 lab=fr}
 C {devices/lab_pin.sym} 440 -200 0 0 {name=l_M2_-200 lab=inn}
 C {devices/lab_pin.sym} 480 -170 0 1 {name=l_M2_2030 lab=tail}
@@ -27,22 +27,22 @@ C {devices/lab_pin.sym} 740 -230 0 1 {name=l_M3_20-30 lab=tail}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l_M3_-200 lab=nb1}
 C {devices/lab_pin.sym} 740 -170 0 1 {name=l_M3_2030 lab=vss}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l_M3_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -200 0 0 {name=M4 W=420 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -200 0 0 {name=M4 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l_M4_20-30 lab=vdd}
 C {devices/lab_pin.sym} 960 -200 0 0 {name=l_M4_-200 lab=pb1}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l_M4_2030 lab=fl}
 C {devices/lab_pin.sym} 1000 -200 0 1 {name=l_M4_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=M5 W=420 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=M5 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -230 0 1 {name=l_M5_20-30 lab=vdd}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l_M5_-200 lab=pb1}
 C {devices/lab_pin.sym} 1260 -170 0 1 {name=l_M5_2030 lab=fr}
 C {devices/lab_pin.sym} 1260 -200 0 1 {name=l_M5_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M6 W=250 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M6 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -230 0 1 {name=l_M6_20-30 lab=fl}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l_M6_-200 lab=pb2}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l_M6_2030 lab=cl}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l_M6_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=M7 W=250 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=M7 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -230 0 1 {name=l_M7_20-30 lab=fr}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l_M7_-200 lab=pb2}
 C {devices/lab_pin.sym} 1780 -170 0 1 {name=l_M7_2030 lab=cr}
@@ -97,12 +97,12 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=l_MB2_20-30 lab=pb1}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l_MB2_-200 lab=nb1}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l_MB2_2030 lab=vss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l_MB2_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -600 0 0 {name=MB3 W=52.53 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -600 0 0 {name=MB3 W=55.03 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -630 0 1 {name=l_MB3_20-30 lab=vdd}
 C {devices/lab_pin.sym} 440 -600 0 0 {name=l_MB3_-200 lab=pb1}
 C {devices/lab_pin.sym} 480 -570 0 1 {name=l_MB3_2030 lab=q1}
 C {devices/lab_pin.sym} 480 -600 0 1 {name=l_MB3_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -600 0 0 {name=MB4 W=52.69 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -600 0 0 {name=MB4 W=54.79 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l_MB4_20-30 lab=q1}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l_MB4_-200 lab=pb2}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l_MB4_2030 lab=pb1}
@@ -112,22 +112,22 @@ C {devices/lab_pin.sym} 1000 -630 0 1 {name=l_MB5_20-30 lab=pb2}
 C {devices/lab_pin.sym} 960 -600 0 0 {name=l_MB5_-200 lab=nb1}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l_MB5_2030 lab=vss}
 C {devices/lab_pin.sym} 1000 -600 0 1 {name=l_MB5_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -600 0 0 {name=MB6 W=4.38 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -600 0 0 {name=MB6 W=4.59 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -630 0 1 {name=l_MB6_20-30 lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l_MB6_-200 lab=pb2}
 C {devices/lab_pin.sym} 1260 -570 0 1 {name=l_MB6_2030 lab=q2}
 C {devices/lab_pin.sym} 1260 -600 0 1 {name=l_MB6_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MB7 W=26.34 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MB7 W=27.4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l_MB7_20-30 lab=q2}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l_MB7_-200 lab=pb2}
 C {devices/lab_pin.sym} 1520 -570 0 1 {name=l_MB7_2030 lab=pb2}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l_MB7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -600 0 0 {name=MB8 W=26.27 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -600 0 0 {name=MB8 W=27.52 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -630 0 1 {name=l_MB8_20-30 lab=vdd}
 C {devices/lab_pin.sym} 1740 -600 0 0 {name=l_MB8_-200 lab=pb1}
 C {devices/lab_pin.sym} 1780 -570 0 1 {name=l_MB8_2030 lab=q3}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l_MB8_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -600 0 0 {name=MB9 W=26.34 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -600 0 0 {name=MB9 W=27.4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -630 0 1 {name=l_MB9_20-30 lab=q3}
 C {devices/lab_pin.sym} 2000 -600 0 0 {name=l_MB9_-200 lab=pb2}
 C {devices/lab_pin.sym} 2040 -570 0 1 {name=l_MB9_2030 lab=nb2}
@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 480 -830 0 1 {name=l_MB11_20-30 lab=q4}
 C {devices/lab_pin.sym} 440 -800 0 0 {name=l_MB11_-200 lab=nb2}
 C {devices/lab_pin.sym} 480 -770 0 1 {name=l_MB11_2030 lab=vss}
 C {devices/lab_pin.sym} 480 -800 0 1 {name=l_MB11_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -800 0 0 {name=MB12 W=13.13 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -800 0 0 {name=MB12 W=13.76 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -830 0 1 {name=l_MB12_20-30 lab=vdd}
 C {devices/lab_pin.sym} 700 -800 0 0 {name=l_MB12_-200 lab=pb1}
 C {devices/lab_pin.sym} 740 -770 0 1 {name=l_MB12_2030 lab=q5}
 C {devices/lab_pin.sym} 740 -800 0 1 {name=l_MB12_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -800 0 0 {name=MB13 W=13.17 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -800 0 0 {name=MB13 W=13.7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -830 0 1 {name=l_MB13_20-30 lab=q5}
 C {devices/lab_pin.sym} 960 -800 0 0 {name=l_MB13_-200 lab=pb2}
 C {devices/lab_pin.sym} 1000 -770 0 1 {name=l_MB13_2030 lab=nb3}

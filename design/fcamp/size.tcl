@@ -4,9 +4,9 @@
 
 source [file join [file dirname [info script]] .. schwrite.tcl]
 
-# process constants, tt and 27 C, L = 1 um (doc/fcamp_sizing.rst gives the run)
-set kpn 107e-6
-set kpp 45e-6
+# square-law constants at tt and 27 C, L = 1 um, from design/fcamp/constants.sp
+set kpn 103e-6
+set kpp 43e-6
 set vtn 0.77
 set vtp 0.98
 

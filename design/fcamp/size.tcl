@@ -51,19 +51,50 @@ set s10 [expr {2.0 * $i6 / ($kpn * $vsat_n ** 2)}]
 set gm1 [expr {2.0 * 3.14159265 * $gb_tt * $cload}]
 set s1 [expr {$gm1 ** 2 / ($kpn * $i3) / $gm_ratio ** 2}]
 
-# step 6: tail source, one unit of mb1 for every 10 uA
-set ibias 10e-6
-set units3 [expr {round($i3 / $ibias)}]
+# step 6: lowest input common mode, vt1 raised by body effect at vsb of about 0.4 V
+set vin_min 1.5
+set vt1_body 0.90
+set vov1 [expr {sqrt($i3 / ($kpn * $s1))}]
+set head6 [expr {$vin_min - $vov1 - $vt1_body}]
+set s3_min [expr {2.0 * $i3 / ($kpn * $head6 ** 2)}]
 
-foreach {label value} [list I3 $i3 I4 $i4 I6 $i6 S4 $s4 S6 $s6 S10 $s10 gm1 $gm1 S1 $s1] {
-    puts [format "%-4s %g" $label $value]
+# the tail is 13 units of the mb1 diode, far above step 6's minimum, to keep margin at ss and -40 C
+set ibias 10e-6
+set wunit 8
+set units3 [expr {round($i3 / $ibias)}]
+set s3 [expr {$units3 * $wunit}]
+
+# step 7: highest input common mode
+set vin_max 3.5
+set head7 [expr {$vdd - $vin_max + $vtn}]
+set s4_cm [expr {2.0 * $i4 / ($kpp * $head7 ** 2)}]
+set s4 [expr {max($s4, $s4_cm)}]
+
+# step 8: gain, gds/id at each device's own vds (constants.sp)
+set gm6 [expr {sqrt(2.0 * $kpp * $s6 * $i6)}]
+set gm8 [expr {sqrt(2.0 * $kpn * $s10 * $i6)}]
+set rds5 [expr {1.0 / (0.32 * $i4)}]
+set rds2 [expr {1.0 / (0.017 * $i3 / 2.0)}]
+set rds7 [expr {1.0 / (0.042 * $i6)}]
+set rds9 [expr {1.0 / (0.017 * $i6)}]
+set rds11 [expr {1.0 / (0.50 * $i6)}]
+set rup [expr {$gm6 * $rds7 * ($rds5 * $rds2 / ($rds5 + $rds2))}]
+set rdown [expr {$gm8 * $rds9 * $rds11}]
+set rout [expr {$rup * $rdown / ($rup + $rdown)}]
+set gain [expr {$gm1 * $rout}]
+
+# step 9: dissipation, with 70 uA of reference branches and ibias
+set pdiss [expr {$vdd * (2.0 * $i4 + 70e-6)}]
+
+foreach {label value} [list I3 $i3 I4 $i4 I6 $i6 S4 $s4 S4_cm $s4_cm S6 $s6 S10 $s10 \
+        gm1 $gm1 S1 $s1 Vov1 $vov1 S3_min $s3_min S3 $s3 Rout $rout Avd $gain Pdiss $pdiss] {
+    puts [format "%-6s %g" $label $value]
 }
 
 set w1 [fingers $s1 10]
 set w4 [fingers $s4 20]
 set w6 [fingers $s6 10]
 set w10 [fingers $s10 10]
-set wunit 8
 
 # replicas at a fraction of their devices' current
 set f20 [expr {20e-6 / $i4}]
@@ -76,7 +107,7 @@ set c5 [expr {5e-6 / $i6}]
 set devices [list \
     [list M1 n fl inp tail vss $w1 1 10] \
     [list M2 n fr inn tail vss $w1 1 10] \
-    [list M3 n tail nb1 vss vss [expr {$units3 * $wunit}] 1 $units3] \
+    [list M3 n tail nb1 vss vss $s3 1 $units3] \
     [list M4 p fl pb1 vdd vdd $w4 1 20] \
     [list M5 p fr pb1 vdd vdd $w4 1 20] \
     [list M6 p cl pb2 fl vdd $w6 1 10] \

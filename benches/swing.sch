@@ -1,0 +1,188 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {swing: open-loop gain with the output held at each point by an L-C servo} 0 -400 0 0 0.5 0.5 {}
+T {the ibias reference falls to zero current over the last 0.1 V below its rail, so in power-down the pin rises to vdd} 0 -200 0 0 0.3 0.3 {}
+T {the small-signal value of probe is the operating point of out,
+so each ac point also gives the output it was taken at} 1680 -200 0 0 0.3 0.3 {}
+N 0 -60 0 -30 {lab=vdd}
+N 0 30 0 60 {lab=0}
+N 140 -60 140 -30 {lab=ref}
+N 140 30 140 60 {lab=0}
+N 280 -60 280 -30 {lab=ref}
+N 280 30 280 60 {lab=iref}
+N 420 -60 420 -30 {lab=iref}
+N 420 30 420 60 {lab=ibias}
+N 560 -60 560 -30 {lab=pd}
+N 560 30 560 60 {lab=0}
+N 840 -60 840 -30 {lab=inp}
+N 840 30 840 60 {lab=0}
+N 980 -60 980 -30 {lab=drive}
+N 980 30 980 60 {lab=0}
+N 1120 -60 1120 -30 {lab=out}
+N 1120 30 1120 60 {lab=sense}
+N 1260 -60 1260 -30 {lab=sense}
+N 1260 30 1260 60 {lab=drive}
+N 1400 -60 1400 -30 {lab=sense}
+N 1400 30 1400 60 {lab=inn}
+N 1540 -60 1540 -30 {lab=out}
+N 1540 30 1540 60 {lab=0}
+N 1680 -60 1680 -30 {lab=unit}
+N 1680 30 1680 60 {lab=0}
+N 1820 -60 1820 -30 {lab=probe}
+N 1820 30 1820 60 {lab=0}
+N 2160 -80 2160 -50 {lab=vdd}
+N 2160 50 2160 80 {lab=0}
+N 2020 -40 2080 -40 {lab=inp}
+N 2020 -20 2080 -20 {lab=inn}
+N 2020 20 2080 20 {lab=ibias}
+N 2020 40 2080 40 {lab=pd}
+N 2240 0 2300 0 {lab=out}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 0 -60 3 1 {name=p1 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 0 60 0 0 {name=g1 lab=0}
+C {devices/vsource.sym} 140 0 0 0 {name=Vref value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 140 -60 3 1 {name=p2 sig_type=std_logic lab=ref}
+C {devices/gnd.sym} 140 60 0 0 {name=g2 lab=0}
+C {devices/bsource.sym} 280 0 0 0 {name=Bref VAR=I FUNC="\{ibias\} * min(v(ref, iref) / 0.1, 1)" m=1}
+C {devices/lab_pin.sym} 280 -60 3 1 {name=p3 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 280 60 3 0 {name=p4 sig_type=std_logic lab=iref}
+C {devices/vsource.sym} 420 0 0 0 {name=Vibias value=0 savecurrent=false}
+C {devices/lab_pin.sym} 420 -60 3 1 {name=p5 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 420 60 3 0 {name=p6 sig_type=std_logic lab=ibias}
+C {devices/vsource.sym} 560 0 0 0 {name=Vpd value="0" savecurrent=false}
+C {devices/lab_pin.sym} 560 -60 3 1 {name=p7 sig_type=std_logic lab=pd}
+C {devices/gnd.sym} 560 60 0 0 {name=g3 lab=0}
+C {devices/vsource.sym} 840 0 0 0 {name=Vinp value=\{vcm\} savecurrent=false}
+C {devices/lab_pin.sym} 840 -60 3 1 {name=p8 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} 840 60 0 0 {name=g4 lab=0}
+C {devices/vsource.sym} 980 0 0 0 {name=Vdrive value="0 ac 1" savecurrent=false}
+C {devices/lab_pin.sym} 980 -60 3 1 {name=p9 sig_type=std_logic lab=drive}
+C {devices/gnd.sym} 980 60 0 0 {name=g5 lab=0}
+C {devices/ind.sym} 1120 0 0 0 {name=Lservo m=1 value=1G footprint=1206 device=inductor}
+C {devices/lab_pin.sym} 1120 -60 3 1 {name=p10 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1120 60 3 0 {name=p11 sig_type=std_logic lab=sense}
+C {devices/capa.sym} 1260 0 0 0 {name=Cservo m=1 value=1G footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1260 -60 3 1 {name=p12 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1260 60 3 0 {name=p13 sig_type=std_logic lab=drive}
+C {devices/vsource.sym} 1400 0 0 0 {name=Vshift value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1400 -60 3 1 {name=p14 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1400 60 3 0 {name=p15 sig_type=std_logic lab=inn}
+C {devices/capa.sym} 1540 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1540 -60 3 1 {name=p16 sig_type=std_logic lab=out}
+C {devices/gnd.sym} 1540 60 0 0 {name=g6 lab=0}
+C {devices/vsource.sym} 1680 0 0 0 {name=Vunit value="0 ac 1" savecurrent=false}
+C {devices/lab_pin.sym} 1680 -60 3 1 {name=p17 sig_type=std_logic lab=unit}
+C {devices/gnd.sym} 1680 60 0 0 {name=g7 lab=0}
+C {devices/bsource.sym} 1820 0 0 0 {name=Bprobe VAR=V FUNC="v(out) * v(unit)" m=1}
+C {devices/lab_pin.sym} 1820 -60 3 1 {name=p18 sig_type=std_logic lab=probe}
+C {devices/gnd.sym} 1820 60 0 0 {name=g8 lab=0}
+C {fcamp/fcamp.sym} 2160 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 2160 -80 3 1 {name=p19 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 2160 80 0 0 {name=g9 lab=0}
+C {devices/lab_pin.sym} 2020 -40 0 0 {name=p20 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2020 -20 0 0 {name=p21 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 2020 20 0 0 {name=p22 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2020 40 0 0 {name=p23 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2300 0 0 1 {name=p24 sig_type=std_logic lab=out}
+C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
+.control
+op
+let common = v(inp)
+set common = \\"$&common\\"
+set floor_db = 40
+
+* each side runs from the middle outwards, in 100 mV steps to 0.5 V (4.5 V), then 10 mV to 0.2 V (4.8 V)
+foreach side -1 1
+  let edge = 2500 + $side * 2000
+  set edge_mv = \\"$&edge\\"
+  let last = 2500 + $side * 2300
+  set last_mv = \\"$&last\\"
+  set target_mv = 2500
+  set first = 1
+  set crossed = 0
+  set reached = 0
+
+  while ($target_mv - $last_mv) * $side <= 0
+    let shift = $target_mv / 1000 - $common
+    alter vshift dc = $&shift
+    ac lin 1 1 1
+    let out_dc = real(v(probe))
+    set out_dc = \\"$&out_dc\\"
+    let ratio = v(out) / (v(inp) - v(inn))
+    let gain = db(ratio)
+    set gain = \\"$&gain\\"
+
+    if $first > 0
+      let phase = ph(ratio) * 180 / pi
+      set middle_ok = 1
+      if abs(phase) > 45 | $gain < $floor_db
+        set middle_ok = 0
+        set crossed = 1
+      end
+    else
+      if $crossed < 1 & $gain < $floor_db
+        let end_v = $prev_out + ($floor_db - $prev_gain) * ($out_dc - $prev_out) / ($gain - $prev_gain)
+        set crossed = 1
+        if $side < 0
+          set vout_min = \\"$&end_v\\"
+        else
+          set vout_max = \\"$&end_v\\"
+        end
+      end
+      let past = ($out_dc - $edge_mv / 1000) * $side
+      if $reached < 1 & past >= 0
+        let level = $edge_mv / 1000
+        let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
+        set reached = 1
+        if $side < 0
+          set gain_lo_db = \\"$&level_gain\\"
+        else
+          set gain_hi_db = \\"$&level_gain\\"
+        end
+      end
+    end
+
+    set first = 0
+    set prev_out = \\"$out_dc\\"
+    set prev_gain = \\"$gain\\"
+    if $crossed > 0 & $reached > 0
+      break
+    end
+    let beyond = ($target_mv - $edge_mv) * $side
+    let step = 100
+    if beyond >= 0
+      let step = 10
+    end
+    let next = $target_mv + $side * step
+    set target_mv = \\"$&next\\"
+  end
+
+  * gain of 40 dB or more to the end of the sweep, so the range reaches at least that far
+  if $crossed < 1
+    echo note: gain at least $floor_db dB to the end of the sweep at $prev_out V
+    if $side < 0
+      set vout_min = \\"$prev_out\\"
+    else
+      set vout_max = \\"$prev_out\\"
+    end
+  end
+end
+
+if $middle_ok > 0
+  let vout_min = $vout_min
+  let vout_max = $vout_max
+  print vout_min
+  print vout_max
+else
+  echo no swing range: open-loop gain at $common V is below $floor_db dB or the amplifier inverts
+end
+let gain_lo_db = $gain_lo_db
+let gain_hi_db = $gain_hi_db
+print gain_lo_db
+print gain_hi_db
+.endc
+"}

@@ -1,0 +1,116 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {wake: follower at vcm, pd released at 1 us, output preset low then high} 0 -400 0 0 0.5 0.5 {}
+T {the ibias reference falls to zero current over the last 0.1 V below its rail, so in power-down the pin rises to vdd} 0 -200 0 0 0.3 0.3 {}
+N 0 -60 0 -30 {lab=vdd}
+N 0 30 0 60 {lab=0}
+N 140 -60 140 -30 {lab=ref}
+N 140 30 140 60 {lab=0}
+N 280 -60 280 -30 {lab=ref}
+N 280 30 280 60 {lab=iref}
+N 420 -60 420 -30 {lab=iref}
+N 420 30 420 60 {lab=ibias}
+N 560 -60 560 -30 {lab=pd}
+N 560 30 560 60 {lab=0}
+N 840 -60 840 -30 {lab=inp}
+N 840 30 840 60 {lab=0}
+N 980 -60 980 -30 {lab=out}
+N 980 30 980 60 {lab=0}
+N 1180 -60 1180 -30 {lab=out}
+N 1180 30 1180 60 {lab=preset}
+N 1100 0 1140 0 {lab=hold}
+N 1120 20 1140 20 {lab=0}
+N 1120 20 1120 60 {lab=0}
+N 1320 -60 1320 -30 {lab=preset}
+N 1320 30 1320 60 {lab=0}
+N 1460 -60 1460 -30 {lab=hold}
+N 1460 30 1460 60 {lab=0}
+N 1800 -80 1800 -50 {lab=vdd}
+N 1800 50 1800 80 {lab=0}
+N 1660 -40 1720 -40 {lab=inp}
+N 1660 -20 1720 -20 {lab=out}
+N 1660 20 1720 20 {lab=ibias}
+N 1660 40 1720 40 {lab=pd}
+N 1880 0 1940 0 {lab=out}
+C {devices/vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 0 -60 3 1 {name=p1 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 0 60 0 0 {name=g1 lab=0}
+C {devices/vsource.sym} 140 0 0 0 {name=Vref value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 140 -60 3 1 {name=p2 sig_type=std_logic lab=ref}
+C {devices/gnd.sym} 140 60 0 0 {name=g2 lab=0}
+C {devices/bsource.sym} 280 0 0 0 {name=Bref VAR=I FUNC="\{ibias\} * min(v(ref, iref) / 0.1, 1)" m=1}
+C {devices/lab_pin.sym} 280 -60 3 1 {name=p3 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 280 60 3 0 {name=p4 sig_type=std_logic lab=iref}
+C {devices/vsource.sym} 420 0 0 0 {name=Vibias value=0 savecurrent=false}
+C {devices/lab_pin.sym} 420 -60 3 1 {name=p5 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 420 60 3 0 {name=p6 sig_type=std_logic lab=ibias}
+C {devices/vsource.sym} 560 0 0 0 {name=Vpd value="pwl(0 \{vdd\} 1u \{vdd\} 1.001u 0)" savecurrent=false}
+C {devices/lab_pin.sym} 560 -60 3 1 {name=p7 sig_type=std_logic lab=pd}
+C {devices/gnd.sym} 560 60 0 0 {name=g3 lab=0}
+C {devices/vsource.sym} 840 0 0 0 {name=Vinp value=\{vcm\} savecurrent=false}
+C {devices/lab_pin.sym} 840 -60 3 1 {name=p8 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} 840 60 0 0 {name=g4 lab=0}
+C {devices/capa.sym} 980 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 -60 3 1 {name=p9 sig_type=std_logic lab=out}
+C {devices/gnd.sym} 980 60 0 0 {name=g5 lab=0}
+C {devices/switch_ngspice.sym} 1180 0 0 0 {name=Spreset model=swpreset device_model=""}
+C {devices/lab_pin.sym} 1180 -60 3 1 {name=p10 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 60 3 0 {name=p11 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=p12 sig_type=std_logic lab=hold}
+C {devices/gnd.sym} 1120 60 0 0 {name=g6 lab=0}
+C {devices/vsource.sym} 1320 0 0 0 {name=Vpreset value=0 savecurrent=false}
+C {devices/lab_pin.sym} 1320 -60 3 1 {name=p13 sig_type=std_logic lab=preset}
+C {devices/gnd.sym} 1320 60 0 0 {name=g7 lab=0}
+C {devices/vsource.sym} 1460 0 0 0 {name=Vhold value="pwl(0 1 0.5u 1 0.501u 0)" savecurrent=false}
+C {devices/lab_pin.sym} 1460 -60 3 1 {name=p14 sig_type=std_logic lab=hold}
+C {devices/gnd.sym} 1460 60 0 0 {name=g8 lab=0}
+C {fcamp/fcamp.sym} 1800 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 1800 -80 3 1 {name=p15 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 1800 80 0 0 {name=g9 lab=0}
+C {devices/lab_pin.sym} 1660 -40 0 0 {name=p16 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1660 -20 0 0 {name=p17 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1660 20 0 0 {name=p18 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1660 40 0 0 {name=p19 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1940 0 0 1 {name=p20 sig_type=std_logic lab=out}
+C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
+.model swpreset sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.control
+op
+let rail = v(vdd)
+set rail = \\"$&rail\\"
+let common = v(inp)
+set common = \\"$&common\\"
+set slowest = 0
+set settled = 0
+
+* the output is high impedance in power-down, so the switch presets it until 0.5 us
+foreach start 0 $rail
+  alter vpreset dc = $start
+  tran 2n 21u 0 10n
+  let half = $rail / 2
+  meas tran pd_fall when v(pd)=$&half fall=1 >> wake.meas
+  let miss = abs(v(out) - $common) - 0.01 * $common
+  let end_miss = miss[length(miss) - 1]
+  if end_miss < 0
+    meas tran entry when miss=0 fall=last >> wake.meas
+    let twake = (entry - pd_fall) * 1e6
+    if twake > $slowest
+      set slowest = \\"$&twake\\"
+    end
+    let count = $settled + 1
+    set settled = \\"$&count\\"
+  else
+    echo error: output outside 1% of $common V at the end of the run from $start V
+  end
+end
+
+if $settled > 1
+  let twake_us = $slowest
+  print twake_us
+end
+.endc
+"}

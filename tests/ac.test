@@ -1,0 +1,62 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] bench_lib.tcl]
+
+# unity-gain frequency and phase margin of a0 / ((1 + jf/f1)(1 + jf/f2))
+proc two_pole {a0 f1 f2} {
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        if {$a0 / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2)) > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set margin [expr {180 - (atan($f / $f1) + atan($f / $f2)) * 180 / acos(-1)}]
+    set gain [expr {$a0 / sqrt((1 + (1 / $f1) ** 2) * (1 + (1 / $f2) ** 2))}]
+    return [list [expr {20 * log10($gain)}] $gain [expr {$f / 1e6}] $margin]
+}
+
+# twopole.spice: 5000 V/V, 2 kHz, 20 MHz
+lassign [two_pole 5000.0 2e3 20e6] gain_db gain_vv gbw_mhz pm_deg
+
+test ac-two-pole {gain, GB and margin of a two-pole model} -body {
+    set run [bench_run ac-two-pole ac twopole.spice]
+    list [near [reading $run gain_db] $gain_db 0.01] \
+        [near [reading $run gain_vv] $gain_vv 1] \
+        [near [reading $run gbw_mhz] $gbw_mhz 0.01] \
+        [near [reading $run pm_deg] $pm_deg 0.1]
+} -result {ok ok ok ok}
+
+test ac-drive-reversed {the figures do not depend on the sign of the drive} -body {
+    set run [bench_run ac-drive-reversed ac twopole.spice -edit {{0 ac 1} {0 ac -1}}]
+    list [near [reading $run gain_db] $gain_db 0.01] \
+        [near [reading $run gbw_mhz] $gbw_mhz 0.01] \
+        [near [reading $run pm_deg] $pm_deg 0.1]
+} -result {ok ok ok}
+
+test ac-inverting {an inverting model gives no margin} -body {
+    set run [bench_run ac-inverting ac twopole_inverting.spice]
+    list [reading $run pm_deg] [reading $run gbw_mhz] [reading $run gain_db]
+} -result {none none none}
+
+test ac-below-unity {no unity-gain crossing, so no GB and no margin} -body {
+    set run [bench_run ac-below-unity ac below_unity.spice]
+    list [reading $run gbw_mhz] [reading $run pm_deg]
+} -result {none none}
+
+test ac-garbled-measure {a measure of a missing vector fails the run} -body {
+    set run [bench_run ac-garbled-measure ac twopole.spice \
+        -edit {{meas ac gbw_hz when gain_mag=0} {meas ac gbw_hz when gain_magn=0}}]
+    list [reading $run gbw_mhz] [reading $run pm_deg]
+} -result {none none}
+
+test ac-garbled-log {only well-formed numbers are read as figures} -body {
+    set run [bench_log garbled.log]
+    list [reading $run gain_db] [reading $run gbw_mhz] [reading $run pm_deg] \
+        [reading $run gain_vv] [reading $run slew_rise] [reading $run sr_rise]
+} -result {7.397940e+01 none none none none none}
+
+cleanupTests

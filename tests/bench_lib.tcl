@@ -1,0 +1,122 @@
+set bench_root [file normalize [file join [file dirname [info script]] ..]]
+
+# corner header as signoff writes it for tt
+set bench_header {.option seed=1
+.temp 27
+.param vdd=5.0
+.param cload=1e-11
+.param ibias=1e-05
+.param vcm=2.5}
+
+# bench deck without its title and without xschem's copy of fcamp
+proc bench_body {bench} {
+    global bench_root
+    if {[catch {exec make -s -C $bench_root build/benches/$bench.spice} message]} {
+        error "make build/benches/$bench.spice: $message"
+    }
+    set file [open [file join $bench_root build benches $bench.spice]]
+    set lines [split [read $file] \n]
+    close $file
+
+    set body {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.subckt\s+fcamp\s} $line]} {
+            set inside 1
+        } elseif {$inside} {
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                set inside 0
+            }
+        } else {
+            lappend body $line
+        }
+    }
+    return [join $body \n]
+}
+
+# run one bench on a model from tests/cases; options -param {name value ...} and
+# -edit {from to ...}, a string map applied to the bench deck
+proc bench_run {name bench model args} {
+    global bench_root bench_header
+    set params {}
+    set edits {}
+    foreach {option value} $args {
+        switch -- $option {
+            -param {set params $value}
+            -edit {set edits $value}
+            default {error "unknown option $option"}
+        }
+    }
+
+    set deck [list "* $name: $bench bench on $model" $bench_header]
+    foreach {param value} $params {
+        lappend deck ".param $param=$value"
+    }
+    lappend deck ".include [file join $bench_root tests cases $model]"
+    lappend deck [string map $edits [bench_body $bench]]
+
+    set folder [file join $bench_root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $folder deck.spice] w]
+    puts $file [join $deck \n]
+    close $file
+    set file [open [file join $folder .spiceinit] w]
+    puts $file "set ngbehavior=hsa"
+    close $file
+
+    set status 0
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.spice > run.log 2>&1} sh $folder}]} {
+        set status 1
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set status [lindex $::errorCode 2]
+        }
+    }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    return [bench_result $status $log]
+}
+
+# a run fails on a non-zero exit or any line that starts with error
+proc bench_result {status log} {
+    set figures [dict create]
+    set failed [expr {$status != 0}]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            set failed 1
+        }
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> figure value]
+                && [string is double -strict $value]
+                && ![regexp -nocase {nan|inf} $value]} {
+            dict set figures $figure $value
+        }
+    }
+    return [dict create failed $failed figures $figures log $log]
+}
+
+proc bench_log {file} {
+    global bench_root
+    set channel [open [file join $bench_root tests cases $file]]
+    set log [read $channel]
+    close $channel
+    return [bench_result 0 $log]
+}
+
+# a figure as printed, or none when the run failed or did not print it
+proc reading {run figure} {
+    if {[dict get $run failed] || ![dict exists $run figures $figure]} {
+        return none
+    }
+    return [dict get $run figures $figure]
+}
+
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return "read $value, expected $expected"
+    }
+    if {abs($value - $expected) > $tolerance} {
+        return "read $value, expected $expected within $tolerance"
+    }
+    return ok
+}

@@ -1,0 +1,36 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] bench_lib.tcl]
+
+# the output slews into 2.5 V +/- 1% from 0 V and from 5 V, 10 pF load; delays in us, currents in uA
+proc wake_from_low {delay rise} {
+    expr {$delay + 2.5 * 0.99 / ($rise / 10.0)}
+}
+proc wake_from_high {delay fall} {
+    expr {$delay + (5.0 - 2.5 * 1.01) / ($fall / 10.0)}
+}
+
+test wake-rise-faster {the run from 5 V is the slower} -body {
+    set run [bench_run wake-rise-faster wake wake.spice \
+        -param {wake_delay 2u rise_current 100u fall_current 40u}]
+    near [reading $run twake_us] [wake_from_high 2.0 40] 0.02
+} -result ok
+
+test wake-fall-faster {the run from 0 V is the slower} -body {
+    set run [bench_run wake-fall-faster wake wake.spice \
+        -param {wake_delay 2u rise_current 40u fall_current 100u}]
+    near [reading $run twake_us] [wake_from_low 2.0 40] 0.02
+} -result ok
+
+test wake-last-entry {an output that settles, leaves the band and comes back} -body {
+    set run [bench_run wake-last-entry wake wake_glitch.spice \
+        -param {wake_delay 1u glitch_start 2u glitch_end 3u rise_current 100u fall_current 40u}]
+    near [reading $run twake_us] [expr {3.0 + (2.7 - 2.5 * 1.01) / 4.0}] 0.02
+} -result ok
+
+test wake-never {an output that never wakes gives no figure} -body {
+    set run [bench_run wake-never wake wake_never.spice]
+    reading $run twake_us
+} -result none
+
+cleanupTests

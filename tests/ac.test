@@ -53,8 +53,8 @@ test ac-garbled-measure {a measure of a missing vector fails the run} -body {
     list [reading $run gbw_mhz] [reading $run pm_deg]
 } -result {none none}
 
-test ac-garbled-log {only well-formed numbers are read as figures} -body {
-    set run [bench_log garbled.log]
+test ac-garbled_output.txt {only well-formed numbers are read as figures} -body {
+    set run [bench_log garbled_output.txt]
     list [reading $run gain_db] [reading $run gbw_mhz] [reading $run pm_deg] \
         [reading $run gain_vv] [reading $run slew_rise] [reading $run sr_rise]
 } -result {7.397940e+01 none none none none none}

@@ -19,7 +19,7 @@ proc two_pole {a0 f1 f2} {
     return [list [expr {20 * log10($gain)}] $gain [expr {$f / 1e6}] $margin]
 }
 
-# twopole.spice: 5000 V/V, 2 kHz, 20 MHz
+# twopole.spice has 5000 V/V and poles at 2 kHz and 20 MHz
 lassign [two_pole 5000.0 2e3 20e6] gain_db gain_vv gbw_mhz pm_deg
 
 test ac-two-pole {gain, GB and margin of a two-pole model} -body {

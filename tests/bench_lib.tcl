@@ -34,8 +34,8 @@ proc bench_body {bench} {
     return [join $body \n]
 }
 
-# run one bench on a model from tests/cases; options -param {name value ...} and
-# -edit {from to ...}, a string map applied to the bench deck
+# runs one bench on a model from tests/cases, with -param {name value ...} for more
+# .params and -edit {from to ...} as a string map on the deck
 proc bench_run {name bench model args} {
     global bench_root bench_header
     set params {}

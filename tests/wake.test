@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] bench_lib.tcl]
 
-# the output slews into 2.5 V +/- 1% from 0 V and from 5 V, 10 pF load; delays in us, currents in uA
+# hand figures for a 10 pF load, delays in us and currents in uA
 proc wake_from_low {delay rise} {
     expr {$delay + 2.5 * 0.99 / ($rise / 10.0)}
 }

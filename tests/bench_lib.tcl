@@ -61,6 +61,7 @@ proc bench_run {name bench model args} {
     set file [open [file join $folder deck.spice] w]
     puts $file [join $deck \n]
     close $file
+    # signoff's runs read the kit in hs compatibility mode, so these do too
     set file [open [file join $folder .spiceinit] w]
     puts $file "set ngbehavior=hsa"
     close $file

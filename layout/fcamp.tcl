@@ -2,19 +2,15 @@ source [file join [file dirname [info script]] lib.tcl]
 
 lay::generate {
     # nmos, from the bottom
-    lay::row nbias n {MB11 MB10 MB14 MB15 MB16 MPD3 MPD2 MPD4 MPD5 MPD6}
-    lay::row nmirror n {M10+M11}
-    lay::row ncascode n {M8+M9}
-    lay::row nprotect n {M8P+M9P}
-    lay::row tail n {MB17 MB5 M3/2 MB1 M3 MB2}
-    lay::row input n {M1+M2}
+    lay::row mirror n {M10+M11}
+    lay::row cascode n {M8+M9}
+    lay::row protect n {M8P+M9P | MB11 MB10 MB14 MB15 MB16 MPD3 MPD2 MPD4 MPD5 MPD6}
+    lay::row input n {MB17 MB5 M3/2 MB1 M3 MB2 | M1+M2}
 
     # pmos
     lay::row source p {M4+M5}
-    lay::row pcascode p {M6+M7}
-    lay::row pprotect p {M6P+M7P}
-    lay::row reference p {MB3 MB4 MB7 MB8 MB9}
-    lay::row pbias p {MB6 MB12 MB13 MB18 MB19 MB20 MPD1 MPD7 MPD8 MPD9}
+    lay::row cascode p {M6+M7 | MB6 MB12 MB13 MB18 MB19 MB20 MPD1 MPD7 MPD8 MPD9}
+    lay::row protect p {M6P+M7P | MB3 MB4 MB7 MB8 MB9}
 
     lay::ports {
         vdd top power

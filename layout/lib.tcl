@@ -257,15 +257,9 @@ proc lay::dummy {name type w l rail} {
     return $name
 }
 
-proc lay::row {name type spec} {
+proc lay::group {name type spec} {
     variable devices
-    variable rows
-    variable island_gap
-    variable tap_gap
-    variable tap_width
     variable tap_span
-    variable channel_gap
-    variable track_pitch
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
 
     set sequence [expand $spec]
@@ -276,53 +270,101 @@ proc lay::row {name type spec} {
     }
 
     # tap columns keep every diffusion within the latch-up distance of a
-    # tap, placed at fractions of the row so that a symmetric pattern stays so
+    # tap, placed at fractions of the group so that a symmetric pattern stays so
     set span 0
     foreach device $sequence {
         incr span [expr {[um [dict get $devices $device l]] + 58}]
     }
     set parts [expr {int(ceil(double($span) / $tap_span))}]
     set count [llength $sequence]
-    set split {}
     for {set part $parts} {$part > 1} {incr part -1} {
         set at [expr {round(double($count) * ($part - 1) / $parts)}]
         set sequence [linsert $sequence $at tap]
     }
 
-    # dummies at both ends, then the end taps
     set first [lindex $sequence 0]
     set last [lindex $sequence end]
-    set sequence [list tap \
-        [dummy dummy_${type}${name}_l $type [dict get $devices $first w] [dict get $devices $first l] $rail] \
+    return [list \
+        [dummy dummy_${name}_l $type [dict get $devices $first w] [dict get $devices $first l] $rail] \
         {*}$sequence \
-        [dummy dummy_${type}${name}_r $type [dict get $devices $last w] [dict get $devices $last l] $rail] \
-        tap]
+        [dummy dummy_${name}_r $type [dict get $devices $last w] [dict get $devices $last l] $rail]]
+}
 
-    # place fingers from left to right, diffusion bottoms on y = 0
+# A row is a list of groups separated by |. The groups share the gate
+# channel below the row, and each has its own channel above its devices,
+# stacked so that no two channels of the row share a height.
+proc lay::row {name type spec} {
+    variable devices
+    variable rows
+    variable island_gap
+    variable tap_gap
+    variable tap_width
+    variable channel_gap
+    variable track_pitch
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+
+    set groups {}
+    set current {}
+    foreach item [concat $spec |] {
+        if {$item eq "|"} {
+            lappend groups $current
+            set current {}
+        } else {
+            lappend current $item
+        }
+    }
+
+    # every run of fingers between taps, with its group and its height
+    set runs {}
+    set heights {}
+    set index 0
+    foreach spec $groups {
+        set sequence [group $type$name$index $type $spec]
+        set height 0
+        foreach device $sequence {
+            if {$device ne "tap"} {
+                set height [expr {max($height, [um [dict get $devices $device w]])}]
+            }
+        }
+        lappend heights $height
+        set run {}
+        foreach item $sequence {
+            if {$item eq "tap"} {
+                lappend runs [list $index $run]
+                set run {}
+            } else {
+                lappend run $item
+            }
+        }
+        lappend runs [list $index $run]
+        incr index
+    }
+
+    # place from left to right, diffusion bottoms on y = 0, with a tap
+    # column before every run and after the last
     set x [expr {$island_gap - $tap_gap}]
     set placed {}
     set columns {}
     set gates {}
     set taps {}
-    set top 0
     set drop 0
-    set runs {}
-    set run {}
-    foreach item $sequence {
-        if {$item eq "tap"} {
-            lappend runs $run tap
-            set run {}
-        } else {
-            lappend run $item
+    set previous 0
+    foreach entry [concat $runs [list [list end {}]]] {
+        lassign $entry index run
+        if {$index eq "end"} {
+            set index $previous
         }
-    }
-    foreach run $runs {
+        set owner $index
+        if {[lindex $heights $previous] > [lindex $heights $index]} {
+            set owner $previous
+        }
+        set tap [expr {$x - $island_gap + $tap_gap}]
+        set height [lindex $heights $owner]
+        lappend taps [list $tap $height]
+        lappend columns [list [expr {$tap + $tap_width / 2}] $height $rail $owner]
+        set x [expr {$tap + $tap_width + $tap_gap}]
+        set previous $index
         if {$run eq {}} {
-            continue
-        }
-        if {$run eq "tap"} {
-            lappend taps [expr {$x - $island_gap + $tap_gap}]
-            set x [expr {$x - $island_gap + 2 * $tap_gap + $tap_width}]
             continue
         }
         foreach island [islands $run] {
@@ -335,7 +377,7 @@ proc lay::row {name type spec} {
             set center [expr {$x + $ext + $length / 2}]
             set column [expr {$x + $ext / 2}]
             foreach net $nets {
-                lappend columns [list $column [dict get $cell height] $net]
+                lappend columns [list $column [dict get $cell height] $net $index]
                 incr column $pitch
             }
             foreach member $members {
@@ -343,15 +385,11 @@ proc lay::row {name type spec} {
                 lappend gates [list $center [dict get $cell pad] [dict get $devices $member g] $length]
                 incr center $pitch
             }
-            set top [expr {max($top, [dict get $cell height])}]
             set drop [expr {max($drop, [dict get $cell pad])}]
             set x [expr {$x + [llength $members] * $pitch + $ext + $island_gap}]
         }
     }
-    set width [expr {[lindex $taps end] + $tap_width}]
-    foreach tap $taps {
-        lappend columns [list [expr {$tap + $tap_width / 2}] $top $rail]
-    }
+    set width [expr {[lindex $taps end 0] + $tap_width}]
 
     # one track for every net in each channel
     set lower {}
@@ -361,18 +399,30 @@ proc lay::row {name type spec} {
             lappend lower $net
         }
     }
-    set upper {}
-    foreach column $columns {
-        set net [lindex $column 2]
-        if {$net ni $upper} {
-            lappend upper $net
+    set channels {}
+    for {set index 0} {$index < [llength $groups]} {incr index} {
+        set upper {}
+        foreach column $columns {
+            lassign $column cx height net owner
+            if {$owner == $index && $net ni $upper} {
+                lappend upper $net
+            }
         }
+        lappend channels [list $index [lindex $heights $index] $upper]
+    }
+    set above 0
+    set stacked {}
+    foreach channel [lsort -integer -index 1 $channels] {
+        lassign $channel index height upper
+        set base [expr {max($height, $above) + $channel_gap}]
+        dict set stacked $index [list $base $upper]
+        set above [expr {$base + [llength $upper] * $track_pitch}]
     }
     set below [expr {$drop + $channel_gap + [llength $lower] * $track_pitch}]
-    set above [expr {$top + $channel_gap + [llength $upper] * $track_pitch}]
+    set top [tcl::mathfunc::max {*}$heights]
 
     lappend rows [dict create name $name type $type fingers $placed columns $columns \
-        gates $gates taps $taps lower $lower upper $upper width $width \
+        gates $gates taps $taps lower $lower channels $stacked width $width \
         top $top drop $drop below $below above $above]
 }
 
@@ -420,6 +470,10 @@ proc lay::stack {names} {
         dict set row x [expr {($width - [dict get $row width]) / 2}]
         lappend stacked $row
         set y [expr {$base + [dict get $row above] + $row_gap}]
+        puts [format "row %-10s %6.2f um wide, %6.2f um of devices, %2d gate tracks, %d groups" \
+            [dict get $row name] [expr {[dict get $row width] / 200.0}] \
+            [expr {[dict get $row top] / 200.0}] \
+            [llength [dict get $row lower]] [dict size [dict get $row channels]]]
     }
     dict set region y2 [expr {$y - $row_gap}]
     lappend regions $region
@@ -435,14 +489,15 @@ proc lay::draw_fingers {} {
     foreach row $rows {
         set x0 [dict get $row x]
         set y0 [dict get $row y]
-        set top [expr {$y0 + [dict get $row top]}]
         if {[dict get $row type] eq "n"} {
             lassign {mvpsd mvpsc} tap contact
         } else {
             lassign {mvnsd mvnsc} tap contact
         }
-        foreach x [dict get $row taps] {
+        foreach column [dict get $row taps] {
+            lassign $column x height
             set x [expr {$x0 + $x}]
+            set top [expr {$y0 + $height}]
             set middle [expr {$x + $tap_width / 2}]
             rect $tap $x $y0 [expr {$x + $tap_width}] $top
             rect locali [expr {$middle - 17}] [expr {$y0 + 8}] [expr {$middle + 17}] [expr {$top - 8}]
@@ -481,11 +536,14 @@ proc lay::collect {} {
             dict set tracks lower/$net $ty
             incr slot
         }
-        set slot 0
-        foreach net [dict get $row upper] {
-            set ty [expr {$y0 + [dict get $row top] + $channel_gap + $track_pitch / 2 + $slot * $track_pitch}]
-            dict set tracks upper/$net $ty
-            incr slot
+        dict for {group channel} [dict get $row channels] {
+            lassign $channel base upper
+            set slot 0
+            foreach net $upper {
+                set ty [expr {$y0 + $base + $track_pitch / 2 + $slot * $track_pitch}]
+                dict set tracks $group/$net $ty
+                incr slot
+            }
         }
         foreach gate [dict get $row gates] {
             lassign $gate center pad net length
@@ -494,10 +552,10 @@ proc lay::collect {} {
             dict lappend nets $net [list $index lower $ty $x [expr {$y0 - $pad + 30}] gate]
         }
         foreach column [dict get $row columns] {
-            lassign $column cx height net
+            lassign $column cx height net group
             set x [expr {$x0 + $cx}]
-            set ty [dict get $tracks upper/$net]
-            dict lappend nets $net [list $index upper $ty $x [expr {$y0 + $height}] column]
+            set ty [dict get $tracks $group/$net]
+            dict lappend nets $net [list $index $group $ty $x [expr {$y0 + $height}] column]
         }
         incr index
     }

@@ -2,9 +2,8 @@ source [file join [file dirname [info script]] lib.tcl]
 
 lay::generate {
     # nmos, from the bottom
-    lay::row mirror n {M10+M11}
-    lay::row cascode n {M8+M9}
-    lay::row protect n {M8P+M9P | MB11 MB10 MB14 MB15 MB16 MPD3 MPD2 MPD4 MPD5 MPD6}
+    lay::row mirror n {MB11 MB10 MB14 MB15 MB16 MPD3 MPD2 MPD4 MPD5 MPD6 | M10+M11}
+    lay::row cascode n {M8+M9 | M8P+M9P}
     lay::row input n {MB17 MB5 M3/2 MB1 M3 MB2 | M1+M2}
 
     # pmos

@@ -110,7 +110,7 @@ proc lay::read_netlist {path cell} {
         }
         set nf [dict get $params nf]
         set count [expr {$nf * [dict get $params m]}]
-        set width [expr {[value [dict get $params w]] / $nf}]
+        set width [expr {double([value [dict get $params w]]) / $nf}]
         dict set devices [string range $name 1 end] [dict create \
             type $type d $drain g $gate s $source b $bulk \
             w [format %.3f $width] l [format %.3f [value [dict get $params l]]] \

@@ -892,5 +892,5 @@ proc lay::finish {cell ports out} {
         feedback find $index
         puts "gds: [feedback why] at [box values]"
     }
-    lef write [file join $out lef $cell.lef]
+    lef write [file join $out lef $cell.lef] -hide
 }

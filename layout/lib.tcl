@@ -30,6 +30,7 @@ namespace eval lay {
     variable nets
     variable trunks {}
     variable regions {}
+    variable pairs {}
 }
 
 proc lay::um {value} {
@@ -176,10 +177,13 @@ proc lay::expand {spec} {
     variable left
     set sequence {}
     foreach item $spec {
-        if {[regexp {^(\w+)\+(\w+)$} $item -> first second]} {
+        if {[regexp {^(\w+)\+(\w+)(?:/(\d+))?$} $item -> first second part]} {
             set count [dict get $left $first]
             if {$count != [dict get $left $second]} {
                 error "$first and $second have different finger counts"
+            }
+            if {$part ne ""} {
+                set count [expr {$count / $part}]
             }
             for {set index 0} {$index < 2 * $count} {incr index} {
                 if {$index % 4 == 0 || $index % 4 == 3} {
@@ -188,8 +192,8 @@ proc lay::expand {spec} {
                     lappend sequence $second
                 }
             }
-            dict set left $first 0
-            dict set left $second 0
+            dict incr left $first -$count
+            dict incr left $second -$count
         } elseif {[regexp {^(\w+)/(\d+)$} $item -> name part]} {
             set count [expr {[dict get $left $name] / $part}]
             lappend sequence {*}[lrepeat $count $name]
@@ -257,7 +261,7 @@ proc lay::dummy {name type w l rail} {
     return $name
 }
 
-proc lay::group {name type spec} {
+proc lay::group {name type spec ends} {
     variable devices
     variable tap_span
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
@@ -282,12 +286,19 @@ proc lay::group {name type spec} {
         set sequence [linsert $sequence $at tap]
     }
 
+    # dummies at the ends of the row and around every matched group
     set first [lindex $sequence 0]
     set last [lindex $sequence end]
-    return [list \
-        [dummy dummy_${name}_l $type [dict get $devices $first w] [dict get $devices $first l] $rail] \
-        {*}$sequence \
-        [dummy dummy_${name}_r $type [dict get $devices $last w] [dict get $devices $last l] $rail]]
+    lassign $ends left right
+    if {$left || [string match *+* $spec]} {
+        set sequence [linsert $sequence 0 \
+            [dummy dummy_${name}_l $type [dict get $devices $first w] [dict get $devices $first l] $rail]]
+    }
+    if {$right || [string match *+* $spec]} {
+        lappend sequence \
+            [dummy dummy_${name}_r $type [dict get $devices $last w] [dict get $devices $last l] $rail]
+    }
+    return $sequence
 }
 
 # A row is a list of groups separated by |. The groups share the gate
@@ -319,7 +330,8 @@ proc lay::row {name type spec} {
     set heights {}
     set index 0
     foreach spec $groups {
-        set sequence [group $type$name$index $type $spec]
+        set ends [list [expr {$index == 0}] [expr {$index == [llength $groups] - 1}]]
+        set sequence [group $type$name$index $type $spec $ends]
         set height 0
         foreach device $sequence {
             if {$device ne "tap"} {
@@ -391,6 +403,25 @@ proc lay::row {name type spec} {
     }
     set width [expr {[lindex $taps end 0] + $tap_width}]
 
+    # the largest matched group sits on the axis of the block
+    set axis [expr {$width / 2}]
+    set largest 0
+    for {set index 0} {$index < [llength $groups]} {incr index} {
+        if {![string match *+* [lindex $groups $index]]} {
+            continue
+        }
+        set xs {}
+        foreach column $columns {
+            if {[lindex $column 3] == $index && [lindex $column 2] ne $rail} {
+                lappend xs [lindex $column 0]
+            }
+        }
+        if {[llength $xs] > $largest} {
+            set largest [llength $xs]
+            set axis [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+        }
+    }
+
     # one track for every net in each channel
     set lower {}
     foreach gate $gates {
@@ -422,7 +453,7 @@ proc lay::row {name type spec} {
     set top [tcl::mathfunc::max {*}$heights]
 
     lappend rows [dict create name $name type $type fingers $placed columns $columns \
-        gates $gates taps $taps lower $lower channels $stacked width $width \
+        gates $gates taps $taps lower $lower channels $stacked width $width axis $axis \
         top $top drop $drop below $below above $above]
 }
 
@@ -437,7 +468,7 @@ proc lay::check_placed {} {
 
 # floorplan: rows are stacked from the bottom, each region in its own ring
 
-proc lay::stack {names} {
+proc lay::stack {} {
     variable rows
     variable row_gap
     variable ring_clear
@@ -447,10 +478,12 @@ proc lay::stack {names} {
     variable regions
 
     set y 0
-    set width 0
+    set half 0
     foreach row $rows {
-        set width [expr {max($width, [dict get $row width])}]
+        set axis [dict get $row axis]
+        set half [expr {max($half, $axis, [dict get $row width] - $axis)}]
     }
+    set width [expr {2 * $half}]
     set stacked {}
     set type {}
     set region {}
@@ -467,11 +500,12 @@ proc lay::stack {names} {
         }
         set base [expr {$y + [dict get $row below]}]
         dict set row y $base
-        dict set row x [expr {($width - [dict get $row width]) / 2}]
+        dict set row x [expr {$half - [dict get $row axis]}]
         lappend stacked $row
         set y [expr {$base + [dict get $row above] + $row_gap}]
-        puts [format "row %-10s %6.2f um wide, %6.2f um of devices, %2d gate tracks, %d groups" \
-            [dict get $row name] [expr {[dict get $row width] / 200.0}] \
+        puts [format "row %-10s %6.2f + %6.2f um wide, %6.2f um of devices, %2d gate tracks, %d groups" \
+            [dict get $row name] [expr {[dict get $row axis] / 200.0}] \
+            [expr {([dict get $row width] - [dict get $row axis]) / 200.0}] \
             [expr {[dict get $row top] / 200.0}] \
             [llength [dict get $row lower]] [dict size [dict get $row channels]]]
     }
@@ -567,14 +601,14 @@ proc lay::median {values} {
 }
 
 # vertical met3 trunks, one for each net that leaves a track; rails get two
-proc lay::plan_trunks {pins edges rings} {
+proc lay::plan_trunks {pins edges rings axis} {
     variable nets
     variable trunks
+    variable pairs
     variable trunk_width
     variable rail_width
-    variable trunk_space
 
-    set wanted {}
+    set wanted [dict create]
     dict for {net points} $nets {
         set ys {}
         set xs {}
@@ -584,7 +618,7 @@ proc lay::plan_trunks {pins edges rings} {
             lappend xs $x
         }
         set tracks [lsort -unique -integer $ys]
-        if {[llength $tracks] < 2 && $net ni $pins} {
+        if {[llength $tracks] < 2 && $net ni $pins && $net ni $pairs} {
             continue
         }
         set y1 [tcl::mathfunc::min {*}$ys]
@@ -600,42 +634,67 @@ proc lay::plan_trunks {pins edges rings} {
             set y1 [expr {min($y1, $edge)}]
             set y2 [expr {max($y2, $edge)}]
         }
-        if {$net in {vdd vss}} {
-            set xs [lsort -integer $xs]
-            lappend wanted [list $net [lindex $xs 0] $y1 $y2 $rail_width]
-            lappend wanted [list $net [lindex $xs end] $y1 $y2 $rail_width]
-        } else {
-            lappend wanted [list $net [median $xs] $y1 $y2 $trunk_width]
+        set xs [lsort -integer $xs]
+        dict set wanted $net [list $xs $y1 $y2]
+    }
+    set trunks {}
+
+    # pairs first, each as near the axis as both sides allow
+    foreach {first second} $pairs {
+        lassign [dict get $wanted $first] xs1 a1 a2
+        lassign [dict get $wanted $second] xs2 b1 b2
+        set side [expr {[median $xs1] <= [median $xs2] ? -1 : 1}]
+        for {set offset [expr {$trunk_width / 2 + 40}]} {1} {incr offset 20} {
+            set x1 [expr {$axis + $side * $offset}]
+            set x2 [expr {$axis - $side * $offset}]
+            if {[free $x1 $a1 $a2 $trunk_width] && [free $x2 $b1 $b2 $trunk_width]} {
+                break
+            }
         }
+        lappend trunks [list $first $x1 $a1 $a2 $trunk_width] [list $second $x2 $b1 $b2 $trunk_width]
+        dict unset wanted $first
+        dict unset wanted $second
     }
 
-    # longest first, each at the free place nearest to its own points
-    set wanted [lsort -decreasing -command {apply {{a b} {
+    # the rest, longest first, each at the free place nearest to its points
+    set order {}
+    dict for {net want} $wanted {
+        lassign $want xs y1 y2
+        if {$net in {vdd vss}} {
+            lappend order [list $net [lindex $xs 0] $y1 $y2 $rail_width]
+            lappend order [list $net [lindex $xs end] $y1 $y2 $rail_width]
+        } else {
+            lappend order [list $net [median $xs] $y1 $y2 $trunk_width]
+        }
+    }
+    set order [lsort -decreasing -command {apply {{a b} {
         expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}
-    }}} $wanted]
-    set trunks {}
-    foreach want $wanted {
+    }}} $order]
+    foreach want $order {
         lassign $want net x y1 y2 width
-        for {set step 0} {$step < 4000} {incr step} {
-            set offset [expr {($step + 1) / 2 * 20 * ($step % 2 ? 1 : -1)}]
-            set candidate [expr {$x + $offset}]
-            set free 1
-            foreach trunk $trunks {
-                lassign $trunk other tx ty1 ty2 tw
-                if {$ty1 > $y2 + 200 || $ty2 < $y1 - 200} {
-                    continue
-                }
-                if {abs($candidate - $tx) < ($width + $tw) / 2 + $trunk_space} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {
+        for {set step 0} {1} {incr step} {
+            set candidate [expr {$x + ($step + 1) / 2 * 20 * ($step % 2 ? 1 : -1)}]
+            if {[free $candidate $y1 $y2 $width]} {
                 break
             }
         }
         lappend trunks [list $net $candidate $y1 $y2 $width]
     }
+}
+
+proc lay::free {x y1 y2 width} {
+    variable trunks
+    variable trunk_space
+    foreach trunk $trunks {
+        lassign $trunk other tx ty1 ty2 tw
+        if {$ty1 > $y2 + 200 || $ty2 < $y1 - 200} {
+            continue
+        }
+        if {abs($x - $tx) < ($width + $tw) / 2 + $trunk_space} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc lay::draw_routes {} {
@@ -830,6 +889,11 @@ proc lay::ports {list} {
     variable ports $list
 }
 
+# nets whose trunks are placed as mirror images about the axis
+proc lay::pairs {list} {
+    variable pairs $list
+}
+
 # build the cell from the block's own script, and leave magic with a
 # failure status on any error so that make stops
 proc lay::generate {body} {
@@ -853,7 +917,7 @@ proc lay::generate {body} {
 
 proc lay::finish {cell ports out} {
     variable rows
-    set width [stack {}]
+    set width [stack]
     set edges [frame $width]
     lassign $edges bottom top
 
@@ -863,7 +927,7 @@ proc lay::finish {cell ports out} {
     }
     draw_fingers
     collect
-    plan_trunks [dict keys $edge] $edge [rails]
+    plan_trunks [dict keys $edge] $edge [rails] [expr {$width / 2}]
     draw_routes
     draw_rings
     set outline [pins $ports $edges]

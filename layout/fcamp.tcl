@@ -14,12 +14,12 @@ lay::generate {
     lay::pairs {inp inn fl fr cl cr ol out mg mr sl sr}
 
     lay::ports {
-        vdd top power
-        vss bottom ground
-        inp bottom signal
-        inn bottom signal
-        out top signal
-        ibias bottom signal
-        pd bottom signal
+        vdd top inout power
+        vss bottom inout ground
+        inp bottom input signal
+        inn bottom input signal
+        out top output signal
+        ibias bottom input signal
+        pd bottom input signal
     }
 }

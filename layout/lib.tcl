@@ -133,10 +133,10 @@ proc lay::finger {type w l} {
     }
     if {$type eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_g5v0d10v5
-        set gatetype mvnfet
+        lassign {mvnfet mvndiff} gatetype difftype
     } else {
         set generator sky130::sky130_fd_pr__pfet_g5v0d10v5
-        set gatetype mvpfet
+        lassign {mvpfet mvpdiff} gatetype difftype
     }
     set top [cellname list self]
     box values 0 0 0 0
@@ -154,23 +154,28 @@ proc lay::finger {type w l} {
     select area pc
     set contact [select bbox]
     select clear
+    select area $difftype
+    set diffusion [select bbox]
+    select clear
     load $top
 
     lassign $gate gx1 gy1 gx2 gy2
     set length [expr {$gx2 - $gx1}]
     set info [dict create def $def type $type w $w l $l \
         gx [expr {($gx1 + $gx2) / 2}] gy $gy1 height [expr {$gy2 - $gy1}] \
-        length $length ext 58 \
+        length $length ext [expr {[lindex $diffusion 2] - $gx2}] \
         pad [expr {$gy1 - [lindex $contact 1] + 6}]]
     set fingers($key) $info
     return $info
 }
 
-# rows
+# groups
 #
-# A row is a list of items. NAME places every finger of a device not yet
-# placed, NAME/2 half of them, and A+B interdigitates two matched devices
-# in the pattern ABBA, which is common-centroid for an even finger count.
+# A group is a list of items. NAME places every finger of a device not yet
+# placed and NAME/2 half of them. A+B interdigitates two matched devices in
+# the pattern ABBA, which is common-centroid for an even finger count, and
+# A+B/2 does so with half of their fingers. Neighbouring fingers share a
+# diffusion column wherever their nets allow it.
 
 proc lay::expand {spec} {
     variable devices
@@ -863,23 +868,23 @@ proc lay::pins {ports edges} {
     lassign $edges bottom top
 
     set index 1
-    foreach {net side use} $ports {
+    foreach {net side direction use} $ports {
         foreach trunk $trunks {
             lassign $trunk name tx ty1 ty2 width
-            if {$name eq $net} {
-                break
+            if {$name ne $net} {
+                continue
             }
+            set half [expr {$width / 2}]
+            if {$side eq "top"} {
+                box values [expr {$tx - $half}]i [expr {$top - 100}]i [expr {$tx + $half}]i ${top}i
+            } else {
+                box values [expr {$tx - $half}]i ${bottom}i [expr {$tx + $half}]i [expr {$bottom + 100}]i
+            }
+            label $net c metal3
+            port make $index
+            port class $direction
+            port use $use
         }
-        set half [expr {$width / 2}]
-        if {$side eq "top"} {
-            box values [expr {$tx - $half}]i [expr {$top - 100}]i [expr {$tx + $half}]i ${top}i
-        } else {
-            box values [expr {$tx - $half}]i ${bottom}i [expr {$tx + $half}]i [expr {$bottom + 100}]i
-        }
-        label $net c metal3
-        port make $index
-        port class [expr {$use eq "signal" ? "input" : "inout"}]
-        port use $use
         incr index
     }
     return [list $x1 $bottom $x2 $top]
@@ -922,7 +927,7 @@ proc lay::finish {cell ports out} {
     lassign $edges bottom top
 
     set edge [dict create]
-    foreach {net side use} $ports {
+    foreach {net side direction use} $ports {
         dict set edge $net [expr {$side eq "top" ? $top - 33 : $bottom + 33}]
     }
     draw_fingers

@@ -685,6 +685,10 @@ proc lay::plan_trunks {pins edges rings axis} {
         }
         lappend trunks [list $net $candidate $y1 $y2 $width]
     }
+    foreach trunk [lsort -index 1 -integer $trunks] {
+        lassign $trunk net x y1 y2
+        puts [format "trunk %-6s at %6.2f um, %6.2f um long" $net [expr {$x / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    }
 }
 
 proc lay::free {x y1 y2 width} {

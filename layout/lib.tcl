@@ -746,6 +746,11 @@ proc lay::draw_routes {} {
         foreach trunk $own {
             lassign $trunk name tx y1 y2 width
             set half [expr {$width / 2}]
+            if {$y2 - $y1 < 60} {
+                # a trunk on a single track still meets the met3 minimum area
+                incr y1 -30
+                incr y2 30
+            }
             rect metal3 [expr {$tx - $half}] [expr {$y1 - 33}] [expr {$tx + $half}] [expr {$y2 + 33}]
         }
     }

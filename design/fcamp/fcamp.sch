@@ -97,12 +97,12 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=l_MB2_20-30 lab=pb1}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l_MB2_-200 lab=nb1}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l_MB2_2030 lab=vss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l_MB2_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -600 0 0 {name=MB3 W=55.03 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -600 0 0 {name=MB3 W=55.04 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -630 0 1 {name=l_MB3_20-30 lab=vdd}
 C {devices/lab_pin.sym} 440 -600 0 0 {name=l_MB3_-200 lab=pb1}
 C {devices/lab_pin.sym} 480 -570 0 1 {name=l_MB3_2030 lab=q1}
 C {devices/lab_pin.sym} 480 -600 0 1 {name=l_MB3_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -600 0 0 {name=MB4 W=54.79 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -600 0 0 {name=MB4 W=54.8 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l_MB4_20-30 lab=q1}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l_MB4_-200 lab=pb2}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l_MB4_2030 lab=pb1}
@@ -117,17 +117,17 @@ C {devices/lab_pin.sym} 1260 -630 0 1 {name=l_MB6_20-30 lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l_MB6_-200 lab=pb2}
 C {devices/lab_pin.sym} 1260 -570 0 1 {name=l_MB6_2030 lab=q2}
 C {devices/lab_pin.sym} 1260 -600 0 1 {name=l_MB6_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MB7 W=27.4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MB7 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l_MB7_20-30 lab=q2}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l_MB7_-200 lab=pb2}
 C {devices/lab_pin.sym} 1520 -570 0 1 {name=l_MB7_2030 lab=pb2}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l_MB7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -600 0 0 {name=MB8 W=27.52 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -600 0 0 {name=MB8 W=27.52 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -630 0 1 {name=l_MB8_20-30 lab=vdd}
 C {devices/lab_pin.sym} 1740 -600 0 0 {name=l_MB8_-200 lab=pb1}
 C {devices/lab_pin.sym} 1780 -570 0 1 {name=l_MB8_2030 lab=q3}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l_MB8_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -600 0 0 {name=MB9 W=27.4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -600 0 0 {name=MB9 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -630 0 1 {name=l_MB9_20-30 lab=q3}
 C {devices/lab_pin.sym} 2000 -600 0 0 {name=l_MB9_-200 lab=pb2}
 C {devices/lab_pin.sym} 2040 -570 0 1 {name=l_MB9_2030 lab=nb2}
@@ -152,83 +152,73 @@ C {devices/lab_pin.sym} 1000 -830 0 1 {name=l_MB13_20-30 lab=q5}
 C {devices/lab_pin.sym} 960 -800 0 0 {name=l_MB13_-200 lab=pb2}
 C {devices/lab_pin.sym} 1000 -770 0 1 {name=l_MB13_2030 lab=nb3}
 C {devices/lab_pin.sym} 1000 -800 0 1 {name=l_MB13_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -800 0 0 {name=MB14 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -800 0 0 {name=MB14 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -830 0 1 {name=l_MB14_20-30 lab=nb3}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l_MB14_-200 lab=nb3}
 C {devices/lab_pin.sym} 1260 -770 0 1 {name=l_MB14_2030 lab=d1}
 C {devices/lab_pin.sym} 1260 -800 0 1 {name=l_MB14_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -800 0 0 {name=MB15 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -800 0 0 {name=MB15 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -830 0 1 {name=l_MB15_20-30 lab=d1}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l_MB15_-200 lab=d1}
-C {devices/lab_pin.sym} 1520 -770 0 1 {name=l_MB15_2030 lab=d2}
+C {devices/lab_pin.sym} 1520 -770 0 1 {name=l_MB15_2030 lab=vss}
 C {devices/lab_pin.sym} 1520 -800 0 1 {name=l_MB15_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -800 0 0 {name=MB16 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -830 0 1 {name=l_MB16_20-30 lab=d2}
-C {devices/lab_pin.sym} 1740 -800 0 0 {name=l_MB16_-200 lab=d2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -800 0 0 {name=MB16 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -830 0 1 {name=l_MB16_20-30 lab=pb3}
+C {devices/lab_pin.sym} 1740 -800 0 0 {name=l_MB16_-200 lab=nb1}
 C {devices/lab_pin.sym} 1780 -770 0 1 {name=l_MB16_2030 lab=vss}
 C {devices/lab_pin.sym} 1780 -800 0 1 {name=l_MB16_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -800 0 0 {name=MB17 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -830 0 1 {name=l_MB17_20-30 lab=pb3}
-C {devices/lab_pin.sym} 2000 -800 0 0 {name=l_MB17_-200 lab=nb1}
-C {devices/lab_pin.sym} 2040 -770 0 1 {name=l_MB17_2030 lab=vss}
-C {devices/lab_pin.sym} 2040 -800 0 1 {name=l_MB17_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1000 0 0 {name=MB18 W=20 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1030 0 1 {name=l_MB18_20-30 lab=d3}
-C {devices/lab_pin.sym} 180 -1000 0 0 {name=l_MB18_-200 lab=pb3}
-C {devices/lab_pin.sym} 220 -970 0 1 {name=l_MB18_2030 lab=pb3}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -800 0 0 {name=MB17 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -830 0 1 {name=l_MB17_20-30 lab=d2}
+C {devices/lab_pin.sym} 2000 -800 0 0 {name=l_MB17_-200 lab=pb3}
+C {devices/lab_pin.sym} 2040 -770 0 1 {name=l_MB17_2030 lab=pb3}
+C {devices/lab_pin.sym} 2040 -800 0 1 {name=l_MB17_200 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1000 0 0 {name=MB18 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1030 0 1 {name=l_MB18_20-30 lab=vdd}
+C {devices/lab_pin.sym} 180 -1000 0 0 {name=l_MB18_-200 lab=d2}
+C {devices/lab_pin.sym} 220 -970 0 1 {name=l_MB18_2030 lab=d2}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l_MB18_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1000 0 0 {name=MB19 W=20 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -1030 0 1 {name=l_MB19_20-30 lab=d4}
-C {devices/lab_pin.sym} 440 -1000 0 0 {name=l_MB19_-200 lab=d3}
-C {devices/lab_pin.sym} 480 -970 0 1 {name=l_MB19_2030 lab=d3}
-C {devices/lab_pin.sym} 480 -1000 0 1 {name=l_MB19_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -1000 0 0 {name=MB20 W=20 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -1030 0 1 {name=l_MB20_20-30 lab=vdd}
-C {devices/lab_pin.sym} 700 -1000 0 0 {name=l_MB20_-200 lab=d4}
-C {devices/lab_pin.sym} 740 -970 0 1 {name=l_MB20_2030 lab=d4}
-C {devices/lab_pin.sym} 740 -1000 0 1 {name=l_MB20_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -1000 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -1030 0 1 {name=l_MPD1_20-30 lab=vdd}
-C {devices/lab_pin.sym} 960 -1000 0 0 {name=l_MPD1_-200 lab=pd}
-C {devices/lab_pin.sym} 1000 -970 0 1 {name=l_MPD1_2030 lab=pdb}
-C {devices/lab_pin.sym} 1000 -1000 0 1 {name=l_MPD1_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -1000 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -1030 0 1 {name=l_MPD2_20-30 lab=pdb}
-C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l_MPD2_-200 lab=pd}
-C {devices/lab_pin.sym} 1260 -970 0 1 {name=l_MPD2_2030 lab=vss}
-C {devices/lab_pin.sym} 1260 -1000 0 1 {name=l_MPD2_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -1000 0 0 {name=MPD3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l_MPD3_20-30 lab=ibias}
-C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l_MPD3_-200 lab=pdb}
-C {devices/lab_pin.sym} 1520 -970 0 1 {name=l_MPD3_2030 lab=nb1}
-C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l_MPD3_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -1000 0 0 {name=MPD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -1030 0 1 {name=l_MPD4_20-30 lab=nb1}
-C {devices/lab_pin.sym} 1740 -1000 0 0 {name=l_MPD4_-200 lab=pd}
-C {devices/lab_pin.sym} 1780 -970 0 1 {name=l_MPD4_2030 lab=vss}
-C {devices/lab_pin.sym} 1780 -1000 0 1 {name=l_MPD4_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -1000 0 0 {name=MPD5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -1030 0 1 {name=l_MPD5_20-30 lab=nb2}
-C {devices/lab_pin.sym} 2000 -1000 0 0 {name=l_MPD5_-200 lab=pd}
-C {devices/lab_pin.sym} 2040 -970 0 1 {name=l_MPD5_2030 lab=vss}
-C {devices/lab_pin.sym} 2040 -1000 0 1 {name=l_MPD5_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1200 0 0 {name=MPD6 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1230 0 1 {name=l_MPD6_20-30 lab=nb3}
-C {devices/lab_pin.sym} 180 -1200 0 0 {name=l_MPD6_-200 lab=pd}
-C {devices/lab_pin.sym} 220 -1170 0 1 {name=l_MPD6_2030 lab=vss}
-C {devices/lab_pin.sym} 220 -1200 0 1 {name=l_MPD6_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1200 0 0 {name=MPD7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -1230 0 1 {name=l_MPD7_20-30 lab=vdd}
-C {devices/lab_pin.sym} 440 -1200 0 0 {name=l_MPD7_-200 lab=pdb}
-C {devices/lab_pin.sym} 480 -1170 0 1 {name=l_MPD7_2030 lab=pb1}
-C {devices/lab_pin.sym} 480 -1200 0 1 {name=l_MPD7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -1200 0 0 {name=MPD8 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -1230 0 1 {name=l_MPD8_20-30 lab=vdd}
-C {devices/lab_pin.sym} 700 -1200 0 0 {name=l_MPD8_-200 lab=pdb}
-C {devices/lab_pin.sym} 740 -1170 0 1 {name=l_MPD8_2030 lab=pb2}
-C {devices/lab_pin.sym} 740 -1200 0 1 {name=l_MPD8_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -1200 0 0 {name=MPD9 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -1230 0 1 {name=l_MPD9_20-30 lab=vdd}
-C {devices/lab_pin.sym} 960 -1200 0 0 {name=l_MPD9_-200 lab=pdb}
-C {devices/lab_pin.sym} 1000 -1170 0 1 {name=l_MPD9_2030 lab=pb3}
-C {devices/lab_pin.sym} 1000 -1200 0 1 {name=l_MPD9_200 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1000 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -1030 0 1 {name=l_MPD1_20-30 lab=vdd}
+C {devices/lab_pin.sym} 440 -1000 0 0 {name=l_MPD1_-200 lab=pd}
+C {devices/lab_pin.sym} 480 -970 0 1 {name=l_MPD1_2030 lab=pdb}
+C {devices/lab_pin.sym} 480 -1000 0 1 {name=l_MPD1_200 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -1000 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 740 -1030 0 1 {name=l_MPD2_20-30 lab=pdb}
+C {devices/lab_pin.sym} 700 -1000 0 0 {name=l_MPD2_-200 lab=pd}
+C {devices/lab_pin.sym} 740 -970 0 1 {name=l_MPD2_2030 lab=vss}
+C {devices/lab_pin.sym} 740 -1000 0 1 {name=l_MPD2_200 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -1000 0 0 {name=MPD3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -1030 0 1 {name=l_MPD3_20-30 lab=ibias}
+C {devices/lab_pin.sym} 960 -1000 0 0 {name=l_MPD3_-200 lab=pdb}
+C {devices/lab_pin.sym} 1000 -970 0 1 {name=l_MPD3_2030 lab=nb1}
+C {devices/lab_pin.sym} 1000 -1000 0 1 {name=l_MPD3_200 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -1000 0 0 {name=MPD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -1030 0 1 {name=l_MPD4_20-30 lab=nb1}
+C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l_MPD4_-200 lab=pd}
+C {devices/lab_pin.sym} 1260 -970 0 1 {name=l_MPD4_2030 lab=vss}
+C {devices/lab_pin.sym} 1260 -1000 0 1 {name=l_MPD4_200 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -1000 0 0 {name=MPD5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l_MPD5_20-30 lab=nb2}
+C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l_MPD5_-200 lab=pd}
+C {devices/lab_pin.sym} 1520 -970 0 1 {name=l_MPD5_2030 lab=vss}
+C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l_MPD5_200 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -1000 0 0 {name=MPD6 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -1030 0 1 {name=l_MPD6_20-30 lab=nb3}
+C {devices/lab_pin.sym} 1740 -1000 0 0 {name=l_MPD6_-200 lab=pd}
+C {devices/lab_pin.sym} 1780 -970 0 1 {name=l_MPD6_2030 lab=vss}
+C {devices/lab_pin.sym} 1780 -1000 0 1 {name=l_MPD6_200 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -1000 0 0 {name=MPD7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -1030 0 1 {name=l_MPD7_20-30 lab=vdd}
+C {devices/lab_pin.sym} 2000 -1000 0 0 {name=l_MPD7_-200 lab=pdb}
+C {devices/lab_pin.sym} 2040 -970 0 1 {name=l_MPD7_2030 lab=pb1}
+C {devices/lab_pin.sym} 2040 -1000 0 1 {name=l_MPD7_200 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1200 0 0 {name=MPD8 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1230 0 1 {name=l_MPD8_20-30 lab=vdd}
+C {devices/lab_pin.sym} 180 -1200 0 0 {name=l_MPD8_-200 lab=pdb}
+C {devices/lab_pin.sym} 220 -1170 0 1 {name=l_MPD8_2030 lab=pb2}
+C {devices/lab_pin.sym} 220 -1200 0 1 {name=l_MPD8_200 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1200 0 0 {name=MPD9 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -1230 0 1 {name=l_MPD9_20-30 lab=vdd}
+C {devices/lab_pin.sym} 440 -1200 0 0 {name=l_MPD9_-200 lab=pdb}
+C {devices/lab_pin.sym} 480 -1170 0 1 {name=l_MPD9_2030 lab=pb3}
+C {devices/lab_pin.sym} 480 -1200 0 1 {name=l_MPD9_200 lab=vdd}

@@ -28,6 +28,12 @@ proc snap {w nf} {
     return [format %g [expr {$finger * $nf}]]
 }
 
+proc split_fingers {w} {
+    # W, L and nf of a bias device, fingers of about 14 um
+    set nf [expr {max(1, round($w / 14.0))}]
+    return [list [snap $w $nf] 1 $nf]
+}
+
 proc fingers {s nf} {
     # whole-micron fingers for the large devices, at L = 1 um
     return [expr {$nf * round($s / $nf)}]
@@ -122,24 +128,22 @@ set devices [list \
     [list M11 n sr mg vss vss $w10 1 10] \
     [list MB1 n nb1 nb1 vss vss $wunit 1 1] \
     [list MB2 n pb1 nb1 vss vss [expr {2 * $wunit}] 1 2] \
-    [list MB3 p q1 pb1 vdd vdd [snap [expr {$w4 * $f20}] 1] 1 1] \
-    [list MB4 p pb1 pb2 q1 vdd [snap [expr {$w6 * $c20}] 1] 1 1] \
+    [list MB3 p q1 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f20}]]] \
+    [list MB4 p pb1 pb2 q1 vdd {*}[split_fingers [expr {$w6 * $c20}]]] \
     [list MB5 n pb2 nb1 vss vss $wunit 1 1] \
-    [list MB6 p q2 pb2 vdd vdd [snap [expr {$w4 * $f10 / $margin_p}] 1] 1 1] \
-    [list MB7 p pb2 pb2 q2 vdd [snap [expr {$w6 * $c10}] 1] 1 1] \
-    [list MB8 p q3 pb1 vdd vdd [snap [expr {$w4 * $f10}] 1] 1 1] \
-    [list MB9 p nb2 pb2 q3 vdd [snap [expr {$w6 * $c10}] 1] 1 1] \
-    [list MB10 n nb2 nb2 q4 vss [snap [expr {$w10 * $c10}] 1] 1 1] \
-    [list MB11 n q4 nb2 vss vss [snap [expr {$w10 * $c10 / $margin_n}] 1] 1 1] \
-    [list MB12 p q5 pb1 vdd vdd [snap [expr {$w4 * $f5}] 1] 1 1] \
-    [list MB13 p nb3 pb2 q5 vdd [snap [expr {$w6 * $c5}] 1] 1 1] \
-    [list MB14 n nb3 nb3 d1 vss 10 1 1] \
-    [list MB15 n d1 d1 d2 vss 10 1 1] \
-    [list MB16 n d2 d2 vss vss 10 1 1] \
-    [list MB17 n pb3 nb1 vss vss [expr {$wunit / 2}] 1 1] \
-    [list MB18 p pb3 pb3 d3 vdd 20 1 1] \
-    [list MB19 p d3 d3 d4 vdd 20 1 1] \
-    [list MB20 p d4 d4 vdd vdd 20 1 1] \
+    [list MB6 p q2 pb2 vdd vdd {*}[split_fingers [expr {$w4 * $f10 / $margin_p}]]] \
+    [list MB7 p pb2 pb2 q2 vdd {*}[split_fingers [expr {$w6 * $c10}]]] \
+    [list MB8 p q3 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f10}]]] \
+    [list MB9 p nb2 pb2 q3 vdd {*}[split_fingers [expr {$w6 * $c10}]]] \
+    [list MB10 n nb2 nb2 q4 vss {*}[split_fingers [expr {$w10 * $c10}]]] \
+    [list MB11 n q4 nb2 vss vss {*}[split_fingers [expr {$w10 * $c10 / $margin_n}]]] \
+    [list MB12 p q5 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f5}]]] \
+    [list MB13 p nb3 pb2 q5 vdd {*}[split_fingers [expr {$w6 * $c5}]]] \
+    [list MB14 n nb3 nb3 d1 vss 2 4 1] \
+    [list MB15 n d1 d1 vss vss 2 4 1] \
+    [list MB16 n pb3 nb1 vss vss $wunit 2 1] \
+    [list MB17 p pb3 pb3 d2 vdd 2 2 1] \
+    [list MB18 p d2 d2 vdd vdd 2 2 1] \
     [list MPD1 p pdb pd vdd vdd 2 0.5 1] \
     [list MPD2 n pdb pd vss vss 1 0.5 1] \
     [list MPD3 n ibias pdb nb1 vss 4 0.5 1] \

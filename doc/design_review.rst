@@ -1,0 +1,89 @@
+Design review of fcamp
+======================
+
+The table holds every finding of the plan's design review (R1 to R12) and the cases of the second review that held for the plan (S1 to S3). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix taken
+     - covered by
+   * - R1
+     - high
+     - Impact-ionisation current of M9 at 4.25 V capped the gain near 4.5 V output at 45 dB (tt) and 37 dB (ss_hot).
+     - Protection cascodes M9P and M7P with twins M8P and M6P. Swing rows defined at 40 dB of open-loop gain, 66 dB at the ends kept as stretch rows.
+     - swing bench at every corner and mismatch sample (rows swing_low, swing_high and their _mc rows), stretch rows gain_swing_low and gain_swing_high
+   * - R2
+     - high
+     - The 0.5 V headroom was split for tt, not for ss at 125 C, and lambda at 0.3 V is 0.25 to 1.0 1/V.
+     - Steps 3 and 4 size for square-law saturation voltages of 0.13 V (PMOS) and 0.11 V (NMOS), so the ss_hot saturation voltages fit the headroom. Gain estimate uses gds/ID at each device's own VDS (design/fcamp/constants.sp).
+     - schematic run at every corner in doc/fcamp_sizing.rst, swing rows
+   * - R3
+     - high
+     - A quarter-W/L diode as cascode reference left M10 and M11 in triode once body effect was counted.
+     - Stacked replica references (MB10 over MB11 for nb2, MB7 over MB6 for pb2), the lower copy six times narrower to set the margin.
+     - gain and swing rows at every corner
+   * - R4
+     - high
+     - A plain PMOS diode mirrored into M4 and M5 at 0.3 V gave 131 uA instead of 160 uA, and the cascodes starved while slewing.
+     - Cascoded PMOS reference MB3 and MB4 at the VSD of M4.
+     - ``tclsh design/fcamp/checks/run.tcl cascode`` prints the cascode current at mid-slew (31.6 uA to 37.1 uA over the five corners), and the slew rows
+   * - R5
+     - high
+     - With vddl at 0 V the latch node of lshv floats and pd settled at 0.6 V to 0.9 V, so the amplifier turned on.
+     - Not built yet. The vddl detector is part of the lshv description.
+     - pending row lshv:*
+   * - R6
+     - medium
+     - Reading 180 degrees plus the phase of v(out)/v(drive) gave 266 degrees for a true margin of 86 degrees.
+     - The ac bench reads the gain as v(out)/(v(inp) - v(inn)).
+     - tests/ac.test, a two-pole model of known margin driven in both polarities
+   * - R7
+     - medium
+     - At full precision the example gives S3 = 91.655 and Avd = 7,466, not the printed figures.
+     - Not built yet (fcsize).
+     - pending row sizing:example
+   * - R8
+     - medium
+     - Squared headroom hides infeasible input, and step 6 ignores body effect.
+     - Not built yet in fcsize. The first sizing in design/fcamp/size.tcl takes VT1 as 0.90 V for step 6 and makes M3 nine times step 6's minimum.
+     - pending row sizing:example, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3
+   * - R9
+     - medium
+     - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
+     - The build netlists and lays out the committed schematic. GB at ss_hot sits at 11.9 MHz on the schematic.
+     - the half_input_pair_w fault entry of signoff/fcamp.toml, and pending row sizing:schematic for the rebuilt check
+   * - R10
+     - medium
+     - Shorting the ibias pin to vss in power-down kept the chip's reference sinking 10 uA.
+     - Series switch MPD3 opens the ibias path. Both current rows count the current into ibias, and the wake bench starts with the pin at the rail.
+     - supply bench rows supply_current and pd_current, wake bench
+   * - R11
+     - medium
+     - The time budget counted three designs and ran signoff twice.
+     - ``make`` builds only and ``make test`` runs each sign-off once. The CI log prints the time of each run.
+     - .ci/run
+   * - R12
+     - low
+     - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
+     - The protection cascodes add a third cascode at mid-rail, so L stays 1 um. Offset needs about 7.5 times the area in M4, M5, M10 and M11, which is not spent.
+     - stretch rows gain_stretch and offset_sigma
+   * - S1
+     - medium
+     - With the output left at 2.5 V in power-down, the wake bench reads about 0 us for an amplifier that wakes late or never.
+     - The wake bench runs twice, from 0 V and from vdd, measures to the last entry into 2.5 V plus or minus 1% and fails when the output never settles.
+     - tests/wake.test, with a model that never wakes
+   * - S2
+     - medium
+     - The crossing study ran only the shortest bench once at 4.5 V, so a GB lost at 4.5 V would pass.
+     - The study runs every binding bench at the listed crossings and at all five corners with 4.5 V and 5.5 V, the swing limits moved with the rails.
+     - pending row study:crossings
+   * - S3
+     - medium
+     - Step 6 with typical VGS1 leaves M3 without margin at a 1.5 V common mode at ss and -40 C.
+     - M3 is 13 units of the bias diode with a saturation voltage of about 0.11 V, which leaves 0.27 V of margin at ss and -40 C.
+     - ``tclsh design/fcamp/checks/run.tcl cmrange ss -40``, and the own row gbw_cm_ends of signoff/fcamp.toml at 1.5 V and 3.5 V, -40 C and 125 C

@@ -1,15 +1,30 @@
 #!/usr/bin/env tclsh
 # design checks of fcamp on the schematic netlist, outside sign-off
-# usage: tclsh design/fcamp/checks/run.tcl DECK ?corner temp ...?
+# usage: tclsh design/fcamp/checks/run.tcl ?-netlist PATH? DECK ?corner temp ...?
+# DECK is a name in this folder or a path to a .sp file
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 set netlist [file join $root build netlist fcamp.spice]
 set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+if {[lindex $argv 0] eq "-netlist"} {
+    set netlist [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv deck
 set corners [lrange $argv 1 end]
 if {$deck eq "" || [llength $corners] % 2} {
-    puts stderr "usage: run.tcl DECK ?corner temp ...?"
+    puts stderr "usage: run.tcl ?-netlist PATH? DECK ?corner temp ...?"
+    exit 2
+}
+if {[file extension $deck] eq ".sp"} {
+    set deckfile [file normalize $deck]
+    set deck [file rootname [file tail $deck]]
+} else {
+    set deckfile [file join $here $deck.sp]
+}
+if {![file exists $deckfile]} {
+    puts stderr "missing deck $deckfile"
     exit 2
 }
 if {![llength $corners]} {
@@ -20,7 +35,7 @@ if {![file exists $netlist]} {
     exit 2
 }
 
-set source [read [set chan [open [file join $here $deck.sp]]]][close $chan]
+set source [read [set chan [open $deckfile]]][close $chan]
 set folder [file join $root build checks $deck]
 file mkdir $folder
 set status 0

@@ -55,7 +55,7 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
-     - The build netlists and lays out the committed schematic. GB at ss_hot sits at 11.9 MHz on the schematic.
+     - The build netlists and lays out the committed schematic. GB at ss_hot is 11.66 MHz on the schematic and 11.48 MHz extracted, and the fault gives 8.70 MHz.
      - the half_input_pair_w fault entry of signoff/fcamp.toml, and pending row sizing:schematic for the rebuilt check
    * - R10
      - medium
@@ -70,8 +70,8 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R12
      - low
      - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
-     - The protection cascodes add a third cascode at mid-rail, so L stays 1 um. Offset needs about 7.5 times the area in M4, M5, M10 and M11, which is not spent.
-     - stretch rows gain_stretch and offset_sigma
+     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 103 dB at ss_hot with L = 1 um, so the 5000 V/V stretch row is met. Offset needs about 7.5 times the area in M4, M5, M10 and M11, which is not spent, and sigma is 2.86 mV.
+     - stretch rows gain_stretch (met) and offset_sigma (missed, listed in signoff/pending)
    * - S1
      - medium
      - With the output left at 2.5 V in power-down, the wake bench reads about 0 us for an amplifier that wakes late or never.

@@ -25,5 +25,3 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | sizing report, design review table and datasheets |
 | tests/ | own tests, their inputs (cases/) and planted faults (faults/) |
-| fcsize/, specs/, process/ | the sizing tool and its inputs |
-| models/, lef/ | Verilog-A models and committed LEF views |

@@ -1,6 +1,6 @@
 DESIGNS := fcamp
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
-XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
+XSCHEM := xschem -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist benches layout test clean
@@ -17,12 +17,12 @@ layout: $(DESIGNS:%=build/gds/%.gds)
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
 	@mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-build/benches/%.spice: benches/%.sch $(wildcard design/*/*.sym) | xschem-home
+build/benches/%.spice: benches/%.sch $(wildcard design/*/*.sym design/*/*.sch) | xschem-home
 	@mkdir -p $(@D)
-	$(XSCHEM) -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
 build/gds/%.gds: build/netlist/%.spice layout/%.tcl layout/lib.tcl

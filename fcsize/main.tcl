@@ -1,0 +1,95 @@
+package require cmdline
+
+namespace eval fcsize {
+    variable usage {usage:
+  fcsize example
+  fcsize size SPEC --process NAME|FILE ?--out FILE?}
+}
+
+proc fcsize::example {} {
+    variable home
+    variable example_carry
+    set top [file dirname $home]
+    set spec [read_spec [file join $top specs example_6_5_3.spec]]
+    set process [read_process [file join $top process textbook.tcl]]
+    return [design $spec $process $example_carry]
+}
+
+# sizes, one "device type W L" line each in metres, through a temporary file
+proc fcsize::write_sizes {path result command} {
+    set lines [list "# written by $command" "# device, type, W and L in metres"]
+    dict for {device size} [dict get $result devices] {
+        lappend lines [format "%-4s %s %.6g %.6g" $device [dict get $size type] \
+            [dict get $size w] [dict get $size l]]
+    }
+    set temporary $path.tmp[pid]
+    if {[catch {open $temporary w} channel]} {
+        fail "$path: cannot be written"
+    }
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc fcsize::usage_error {message} {
+    return -code error -errorcode {FCSIZE USAGE} $message
+}
+
+proc fcsize::run {arguments} {
+    variable usage
+    variable example_digits
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        example {
+            if {[llength $arguments]} {
+                usage_error "fcsize example takes no arguments\n$usage"
+            }
+            puts [report [example] $example_digits]
+        }
+        size {
+            set arguments [lassign $arguments spec_path]
+            if {$spec_path eq "" || [string match -* $spec_path]} {
+                usage_error "fcsize size needs a specification file first\n$usage"
+            }
+            set options {{process.arg "" "constants: a name under process/ or a file"}
+                         {out.arg "" "file for the sizes"}}
+            if {[catch {cmdline::getoptions arguments $options "size SPEC"} values]} {
+                usage_error $values
+            }
+            if {[llength $arguments]} {
+                usage_error "fcsize size: unexpected [lindex $arguments 0]\n$usage"
+            }
+            if {[dict get $values process] eq ""} {
+                usage_error "fcsize size needs --process\n$usage"
+            }
+            set spec [read_spec $spec_path]
+            set process [read_process [dict get $values process]]
+            set result [design $spec $process]
+            set text [report $result]
+            if {[dict get $values out] ne ""} {
+                write_sizes [dict get $values out] $result "fcsize size $spec_path"
+            }
+            puts $text
+        }
+        help - -h - --help {
+            puts $usage
+        }
+        default {
+            usage_error $usage
+        }
+    }
+}
+
+# exit status: 1 for a bad specification or an infeasible step, 2 for usage
+proc fcsize::main {arguments} {
+    if {[catch {run $arguments} message options]} {
+        set code [dict get $options -errorcode]
+        puts stderr "fcsize: $message"
+        if {[lindex $code 0] ne "FCSIZE"} {
+            puts stderr [dict get $options -errorinfo]
+            return 3
+        }
+        return [expr {[lindex $code 1] eq "USAGE" ? 2 : 1}]
+    }
+    return 0
+}

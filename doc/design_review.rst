@@ -45,13 +45,13 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R7
      - medium
      - At full precision the example gives S3 = 91.655 and Avd = 7,466, not the printed figures.
-     - Not built yet (fcsize).
-     - pending row sizing:example
+     - ``fcsize example`` carries S1, gm1 and Rout at the example's digits and prints S3 = 91.6 and Avd = 7,464. ``fcsize size`` keeps full precision.
+     - ``tests/fcsize_example.test`` (the seven printed figures, and S3 = 91.655 and Avd = 7,466 at full precision), fault fcsize_example_unrounded
    * - R8
      - medium
      - Squared headroom hides infeasible input, and step 6 ignores body effect.
-     - Not built yet in fcsize. The first sizing in design/fcamp/size.tcl takes VT1 as 0.90 V for step 6 and makes M3 nine times step 6's minimum.
-     - pending row sizing:example, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3
+     - fcsize tests each headroom of steps 3, 4, 6 and 7 against 50 mV before squaring it, and stops on any result that is not finite. VT1 at the source-to-bulk voltage of step 6 waits for the constants from the kit's models. The first sizing in design/fcamp/size.tcl takes VT1 as 0.90 V for step 6 and makes M3 nine times step 6's minimum.
+     - ``tests/fcsize_limits.test`` (each headroom just past and just inside 50 mV), fault fcsize_step6_squared, pending row sizing:extraction for VT1, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.

@@ -126,7 +126,7 @@ Output
                                      Avd                       7,464 V/V
    9     power                       Pdiss                     1.25 mW
 
-These are the figures of Example 6.5-3, each to the digits that the example prints. The example rounds three intermediates before later steps use them, and the example mode does the same: S1 to 35.9 before step 6, and gm1 to 628 uS and Rout to 19.40 Mohm before Avd. ``bin/fcsize size specs/example_6_5_3.spec --process textbook`` keeps full precision and prints every figure to four significant digits. It gives S1 = 35.89, S3 = 91.65 (91.655 to three decimals) and Avd = 7,466 V/V.
+These are the figures of Example 6.5-3, each to the digits that the example prints. The example rounds three intermediates before later steps use them, and the example mode does the same: S1 to 35.9 before step 6, and gm1 to 628 uS and Rout to 19.40 Mohm before Avd. ``bin/fcsize size specs/example_6_5_3.spec --process textbook`` keeps full precision and prints every figure to four significant digits. It prints S1 = 35.89, S3 = 91.65 and Avd = 7,466 V/V, and ``tests/fcsize_example.test`` holds S3 at 91.655 to three decimals.
 
 Errors
 ------

@@ -121,7 +121,6 @@ proc fcsize::target_names {} {
 
 proc fcsize::parse_spec {text source} {
     variable spec_keys
-    variable target_keys
     set required [dict keys $spec_keys]
     set optional [target_names]
     set spec [parse_pairs $text $source [concat $required $optional]]
@@ -183,13 +182,13 @@ proc fcsize::check_spec {spec} {
         if {![dict exists $spec $target]} {
             continue
         }
-        set value [format %g [dict get $spec $target]]
-        set bound [format %g [dict get $spec $limit]]
+        set value [dict get $spec $target]
+        set bound [dict get $spec $limit]
         if {$side eq "above" && $value < $bound} {
-            fail "$target: must be at least $limit ($bound), read $value"
+            fail "$target: must be at least $limit ([format %.10g $bound]), read [format %.10g $value]"
         }
         if {$side eq "below" && $value > $bound} {
-            fail "$target: must be at most $limit ($bound), read $value"
+            fail "$target: must be at most $limit ([format %.10g $bound]), read [format %.10g $value]"
         }
     }
 }

@@ -11,7 +11,7 @@ proc fcsize::example {} {
     variable example_carry
     set top [file dirname $home]
     set spec [read_spec [file join $top specs example_6_5_3.spec]]
-    set process [read_process [file join $top process textbook.tcl]]
+    set process [read_process textbook]
     return [design $spec $process $example_carry]
 }
 

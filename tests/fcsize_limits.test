@@ -29,9 +29,11 @@ foreach {name changes expected} {
 
 # a target may only ask for more than its limit
 foreach {name changes expected} {
-    slew-below      {slew_target 9.99e6}     {slew_target: must be at least slew (1e+07), read 9.99e+06}
+    slew-below      {slew_target 9.99e6}     {slew_target: must be at least slew (10000000), read 9990000}
     slew-above      {slew_target 10.01e6}    none
-    gb-below        {gb_target 9.99e6}       {gb_target: must be at least gb (1e+07), read 9.99e+06}
+    slew-hair       {slew_target 9999999}    {slew_target: must be at least slew (10000000), read 9999999}
+    vout_min-hair   {vout_min_target -1.9999999} {vout_min_target: must be at most vout_min (-2), read -1.9999999}
+    gb-below        {gb_target 9.99e6}       {gb_target: must be at least gb (10000000), read 9990000}
     vout_max-below  {vout_max_target 1.99}   {vout_max_target: must be at least vout_max (2), read 1.99}
     vout_min-above  {vout_min_target -1.99}  {vout_min_target: must be at most vout_min (-2), read -1.99}
     vout_min-below  {vout_min_target -2.01}  none

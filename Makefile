@@ -3,16 +3,18 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist benches layout test clean
+.PHONY: all netlist benches layout drawing test clean
 .DELETE_ON_ERROR:
 
-all: netlist benches layout
+all: netlist benches layout drawing
 
 netlist: $(DESIGNS:%=build/netlist/%.spice)
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
 layout: $(DESIGNS:%=build/gds/%.gds)
+
+drawing: $(DESIGNS:%=build/drawing/%.sch)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
@@ -30,6 +32,13 @@ build/gds/%.gds: build/netlist/%.spice layout/%.tcl layout/lib.tcl
 	cd build/layout/$* && NETLIST=$(CURDIR)/$< OUT=$(CURDIR)/build CELL=$* \
 	    $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@
+
+# the committed schematic is held equal to this by signoff's rebuilt check
+build/drawing/%.sch: design/%/draw.tcl design/%/size.tcl $(wildcard fcsize/*.tcl)
+	@mkdir -p $(@D)
+	tclsh design/$*/draw.tcl $@.part
+	tclsh design/$*/size.tcl $@.part > /dev/null
+	mv $@.part $@
 
 .PHONY: xschem-home
 xschem-home:

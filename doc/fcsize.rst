@@ -147,7 +147,18 @@ The message names the file and line, the key, or the step. A usage error (an unk
 
    fcsize: step 6: vin_min - vss - Vov1 - VT1 is -0.3592 V, not above 0.05 V
 
+Schematic writer
+----------------
+
+``fcsize::schematic::write PATH SIZES`` writes sizes into an xschem schematic. SIZES is a dict from instance name to a list of W and L in microns and the finger count nf. The writer changes only the values of the W, L and nf attributes of those instances, so coordinates, wires, labels and every other attribute keep their bytes, and a second run leaves the file byte-identical. Every instance of a symbol under ``sky130_fd_pr/`` must be sized, and every sized name must be an instance. The file is written through a temporary file and a rename, and it is left unchanged when:
+
+- a sized instance is not in the schematic, or a device of the schematic is not sized;
+- an instance name appears twice;
+- a device has no W, L or nf attribute, has one twice, or has a quoted value;
+- a W or L is not a positive number, or nf is not a positive whole number;
+- an instance record is garbled or its attributes are never closed.
+
 Tests
 -----
 
-``tests/fcsize_example.test`` holds the seven figures of the example, its intermediates and the full-precision S3 and Avd. ``tests/fcsize_limits.test`` puts every headroom, the current ratio, the gain and the power limit just past and just inside their limits, tests every target against its limit, and runs step 7 with each of steps 3 and 7 giving the greater S4. ``tests/fcsize_input.test`` runs ``bin/fcsize`` on the faulty files under ``tests/cases/fcsize/`` and checks that ``--out`` is left alone by a failed run. The faults ``fcsize_example_unrounded`` and ``fcsize_step6_squared`` of ``signoff/fcamp.toml`` plant a missing rounding and an unchecked step-6 headroom, and the tests must catch each.
+``tests/fcsize_example.test`` holds the seven figures of the example, its intermediates and the full-precision S3 and Avd. ``tests/fcsize_limits.test`` puts every headroom, the current ratio, the gain and the power limit just past and just inside their limits, tests every target against its limit, and runs step 7 with each of steps 3 and 7 giving the greater S4. ``tests/fcsize_input.test`` runs ``bin/fcsize`` on the faulty files under ``tests/cases/fcsize/`` and checks that ``--out`` is left alone by a failed run. The faults ``fcsize_example_unrounded`` and ``fcsize_step6_squared`` of ``signoff/fcamp.toml`` plant a missing rounding and an unchecked step-6 headroom, and the tests must catch each. ``tests/schematic.test`` runs the schematic writer on the small schematics under ``tests/cases/schematic/``, and the fault ``schematic_unsized_kept`` plants a writer that passes over an unsized device.

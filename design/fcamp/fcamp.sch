@@ -4,221 +4,323 @@ K {}
 V {}
 S {}
 E {}
-T {fcamp, written by design/fcamp/size.tcl} 200 -80 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 100 -20 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} 100 0 0 0 {name=p_vss lab=vss}
-C {devices/ipin.sym} 100 20 0 0 {name=p_inp lab=inp}
-C {devices/ipin.sym} 100 40 0 0 {name=p_inn lab=inn}
-C {devices/opin.sym} 100 60 0 0 {name=p_out lab=out}
-C {devices/ipin.sym} 100 80 0 0 {name=p_ibias lab=ibias}
-C {devices/ipin.sym} 100 100 0 0 {name=p_pd lab=pd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=M1 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l_M1_20-30 lab=fl}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l_M1_-200 lab=inp}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l_M1_2030 lab=tail}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l_M1_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -200 0 0 {name=M2 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -230 0 1 {name=l_M2_20-30 lab=fr}
-C {devices/lab_pin.sym} 440 -200 0 0 {name=l_M2_-200 lab=inn}
-C {devices/lab_pin.sym} 480 -170 0 1 {name=l_M2_2030 lab=tail}
-C {devices/lab_pin.sym} 480 -200 0 1 {name=l_M2_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -200 0 0 {name=M3 W=104 L=1 nf=13 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -230 0 1 {name=l_M3_20-30 lab=tail}
-C {devices/lab_pin.sym} 700 -200 0 0 {name=l_M3_-200 lab=nb1}
-C {devices/lab_pin.sym} 740 -170 0 1 {name=l_M3_2030 lab=vss}
-C {devices/lab_pin.sym} 740 -200 0 1 {name=l_M3_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -200 0 0 {name=M4 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -230 0 1 {name=l_M4_20-30 lab=vdd}
-C {devices/lab_pin.sym} 960 -200 0 0 {name=l_M4_-200 lab=pb1}
-C {devices/lab_pin.sym} 1000 -170 0 1 {name=l_M4_2030 lab=fl}
-C {devices/lab_pin.sym} 1000 -200 0 1 {name=l_M4_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -200 0 0 {name=M5 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -230 0 1 {name=l_M5_20-30 lab=vdd}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l_M5_-200 lab=pb1}
-C {devices/lab_pin.sym} 1260 -170 0 1 {name=l_M5_2030 lab=fr}
-C {devices/lab_pin.sym} 1260 -200 0 1 {name=l_M5_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M6 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l_M6_20-30 lab=fl}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l_M6_-200 lab=pb2}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l_M6_2030 lab=cl}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l_M6_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=M7 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -230 0 1 {name=l_M7_20-30 lab=fr}
-C {devices/lab_pin.sym} 1740 -200 0 0 {name=l_M7_-200 lab=pb2}
-C {devices/lab_pin.sym} 1780 -170 0 1 {name=l_M7_2030 lab=cr}
-C {devices/lab_pin.sym} 1780 -200 0 1 {name=l_M7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -200 0 0 {name=M6P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -230 0 1 {name=l_M6P_20-30 lab=cl}
-C {devices/lab_pin.sym} 2000 -200 0 0 {name=l_M6P_-200 lab=pb3}
-C {devices/lab_pin.sym} 2040 -170 0 1 {name=l_M6P_2030 lab=ol}
-C {devices/lab_pin.sym} 2040 -200 0 1 {name=l_M6P_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=M7P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l_M7P_20-30 lab=cr}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l_M7P_-200 lab=pb3}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l_M7P_2030 lab=out}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l_M7P_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -400 0 0 {name=M8P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -430 0 1 {name=l_M8P_20-30 lab=ol}
-C {devices/lab_pin.sym} 440 -400 0 0 {name=l_M8P_-200 lab=nb3}
-C {devices/lab_pin.sym} 480 -370 0 1 {name=l_M8P_2030 lab=mg}
-C {devices/lab_pin.sym} 480 -400 0 1 {name=l_M8P_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -400 0 0 {name=M9P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -430 0 1 {name=l_M9P_20-30 lab=out}
-C {devices/lab_pin.sym} 700 -400 0 0 {name=l_M9P_-200 lab=nb3}
-C {devices/lab_pin.sym} 740 -370 0 1 {name=l_M9P_2030 lab=mr}
-C {devices/lab_pin.sym} 740 -400 0 1 {name=l_M9P_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -400 0 0 {name=M8 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -430 0 1 {name=l_M8_20-30 lab=mg}
-C {devices/lab_pin.sym} 960 -400 0 0 {name=l_M8_-200 lab=nb2}
-C {devices/lab_pin.sym} 1000 -370 0 1 {name=l_M8_2030 lab=sl}
-C {devices/lab_pin.sym} 1000 -400 0 1 {name=l_M8_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -400 0 0 {name=M9 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -430 0 1 {name=l_M9_20-30 lab=mr}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l_M9_-200 lab=nb2}
-C {devices/lab_pin.sym} 1260 -370 0 1 {name=l_M9_2030 lab=sr}
-C {devices/lab_pin.sym} 1260 -400 0 1 {name=l_M9_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -400 0 0 {name=M10 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l_M10_20-30 lab=sl}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l_M10_-200 lab=mg}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l_M10_2030 lab=vss}
-C {devices/lab_pin.sym} 1520 -400 0 1 {name=l_M10_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -400 0 0 {name=M11 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -430 0 1 {name=l_M11_20-30 lab=sr}
-C {devices/lab_pin.sym} 1740 -400 0 0 {name=l_M11_-200 lab=mg}
-C {devices/lab_pin.sym} 1780 -370 0 1 {name=l_M11_2030 lab=vss}
-C {devices/lab_pin.sym} 1780 -400 0 1 {name=l_M11_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -400 0 0 {name=MB1 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -430 0 1 {name=l_MB1_20-30 lab=nb1}
-C {devices/lab_pin.sym} 2000 -400 0 0 {name=l_MB1_-200 lab=nb1}
-C {devices/lab_pin.sym} 2040 -370 0 1 {name=l_MB1_2030 lab=vss}
-C {devices/lab_pin.sym} 2040 -400 0 1 {name=l_MB1_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -630 0 1 {name=l_MB2_20-30 lab=pb1}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l_MB2_-200 lab=nb1}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l_MB2_2030 lab=vss}
-C {devices/lab_pin.sym} 220 -600 0 1 {name=l_MB2_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -600 0 0 {name=MB3 W=55.04 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -630 0 1 {name=l_MB3_20-30 lab=vdd}
-C {devices/lab_pin.sym} 440 -600 0 0 {name=l_MB3_-200 lab=pb1}
-C {devices/lab_pin.sym} 480 -570 0 1 {name=l_MB3_2030 lab=q1}
-C {devices/lab_pin.sym} 480 -600 0 1 {name=l_MB3_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -600 0 0 {name=MB4 W=54.8 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -630 0 1 {name=l_MB4_20-30 lab=q1}
-C {devices/lab_pin.sym} 700 -600 0 0 {name=l_MB4_-200 lab=pb2}
-C {devices/lab_pin.sym} 740 -570 0 1 {name=l_MB4_2030 lab=pb1}
-C {devices/lab_pin.sym} 740 -600 0 1 {name=l_MB4_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -600 0 0 {name=MB5 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -630 0 1 {name=l_MB5_20-30 lab=pb2}
-C {devices/lab_pin.sym} 960 -600 0 0 {name=l_MB5_-200 lab=nb1}
-C {devices/lab_pin.sym} 1000 -570 0 1 {name=l_MB5_2030 lab=vss}
-C {devices/lab_pin.sym} 1000 -600 0 1 {name=l_MB5_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1240 -600 0 0 {name=MB6 W=4.59 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -630 0 1 {name=l_MB6_20-30 lab=vdd}
-C {devices/lab_pin.sym} 1220 -600 0 0 {name=l_MB6_-200 lab=pb2}
-C {devices/lab_pin.sym} 1260 -570 0 1 {name=l_MB6_2030 lab=q2}
-C {devices/lab_pin.sym} 1260 -600 0 1 {name=l_MB6_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MB7 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -630 0 1 {name=l_MB7_20-30 lab=q2}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l_MB7_-200 lab=pb2}
-C {devices/lab_pin.sym} 1520 -570 0 1 {name=l_MB7_2030 lab=pb2}
-C {devices/lab_pin.sym} 1520 -600 0 1 {name=l_MB7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -600 0 0 {name=MB8 W=27.52 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -630 0 1 {name=l_MB8_20-30 lab=vdd}
-C {devices/lab_pin.sym} 1740 -600 0 0 {name=l_MB8_-200 lab=pb1}
-C {devices/lab_pin.sym} 1780 -570 0 1 {name=l_MB8_2030 lab=q3}
-C {devices/lab_pin.sym} 1780 -600 0 1 {name=l_MB8_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -600 0 0 {name=MB9 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -630 0 1 {name=l_MB9_20-30 lab=q3}
-C {devices/lab_pin.sym} 2000 -600 0 0 {name=l_MB9_-200 lab=pb2}
-C {devices/lab_pin.sym} 2040 -570 0 1 {name=l_MB9_2030 lab=nb2}
-C {devices/lab_pin.sym} 2040 -600 0 1 {name=l_MB9_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -800 0 0 {name=MB10 W=15.81 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -830 0 1 {name=l_MB10_20-30 lab=nb2}
-C {devices/lab_pin.sym} 180 -800 0 0 {name=l_MB10_-200 lab=nb2}
-C {devices/lab_pin.sym} 220 -770 0 1 {name=l_MB10_2030 lab=q4}
-C {devices/lab_pin.sym} 220 -800 0 1 {name=l_MB10_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -800 0 0 {name=MB11 W=2.63 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -830 0 1 {name=l_MB11_20-30 lab=q4}
-C {devices/lab_pin.sym} 440 -800 0 0 {name=l_MB11_-200 lab=nb2}
-C {devices/lab_pin.sym} 480 -770 0 1 {name=l_MB11_2030 lab=vss}
-C {devices/lab_pin.sym} 480 -800 0 1 {name=l_MB11_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -800 0 0 {name=MB12 W=13.76 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -830 0 1 {name=l_MB12_20-30 lab=vdd}
-C {devices/lab_pin.sym} 700 -800 0 0 {name=l_MB12_-200 lab=pb1}
-C {devices/lab_pin.sym} 740 -770 0 1 {name=l_MB12_2030 lab=q5}
-C {devices/lab_pin.sym} 740 -800 0 1 {name=l_MB12_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -800 0 0 {name=MB13 W=13.7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l_MB13_20-30 lab=q5}
-C {devices/lab_pin.sym} 960 -800 0 0 {name=l_MB13_-200 lab=pb2}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l_MB13_2030 lab=nb3}
-C {devices/lab_pin.sym} 1000 -800 0 1 {name=l_MB13_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -800 0 0 {name=MB14 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -830 0 1 {name=l_MB14_20-30 lab=nb3}
-C {devices/lab_pin.sym} 1220 -800 0 0 {name=l_MB14_-200 lab=nb3}
-C {devices/lab_pin.sym} 1260 -770 0 1 {name=l_MB14_2030 lab=d1}
-C {devices/lab_pin.sym} 1260 -800 0 1 {name=l_MB14_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -800 0 0 {name=MB15 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -830 0 1 {name=l_MB15_20-30 lab=d1}
-C {devices/lab_pin.sym} 1480 -800 0 0 {name=l_MB15_-200 lab=d1}
-C {devices/lab_pin.sym} 1520 -770 0 1 {name=l_MB15_2030 lab=vss}
-C {devices/lab_pin.sym} 1520 -800 0 1 {name=l_MB15_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -800 0 0 {name=MB16 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -830 0 1 {name=l_MB16_20-30 lab=pb3}
-C {devices/lab_pin.sym} 1740 -800 0 0 {name=l_MB16_-200 lab=nb1}
-C {devices/lab_pin.sym} 1780 -770 0 1 {name=l_MB16_2030 lab=vss}
-C {devices/lab_pin.sym} 1780 -800 0 1 {name=l_MB16_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -800 0 0 {name=MB17 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -830 0 1 {name=l_MB17_20-30 lab=d2}
-C {devices/lab_pin.sym} 2000 -800 0 0 {name=l_MB17_-200 lab=pb3}
-C {devices/lab_pin.sym} 2040 -770 0 1 {name=l_MB17_2030 lab=pb3}
-C {devices/lab_pin.sym} 2040 -800 0 1 {name=l_MB17_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1000 0 0 {name=MB18 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1030 0 1 {name=l_MB18_20-30 lab=vdd}
-C {devices/lab_pin.sym} 180 -1000 0 0 {name=l_MB18_-200 lab=d2}
-C {devices/lab_pin.sym} 220 -970 0 1 {name=l_MB18_2030 lab=d2}
-C {devices/lab_pin.sym} 220 -1000 0 1 {name=l_MB18_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1000 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -1030 0 1 {name=l_MPD1_20-30 lab=vdd}
-C {devices/lab_pin.sym} 440 -1000 0 0 {name=l_MPD1_-200 lab=pd}
-C {devices/lab_pin.sym} 480 -970 0 1 {name=l_MPD1_2030 lab=pdb}
-C {devices/lab_pin.sym} 480 -1000 0 1 {name=l_MPD1_200 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -1000 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -1030 0 1 {name=l_MPD2_20-30 lab=pdb}
-C {devices/lab_pin.sym} 700 -1000 0 0 {name=l_MPD2_-200 lab=pd}
-C {devices/lab_pin.sym} 740 -970 0 1 {name=l_MPD2_2030 lab=vss}
-C {devices/lab_pin.sym} 740 -1000 0 1 {name=l_MPD2_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -1000 0 0 {name=MPD3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -1030 0 1 {name=l_MPD3_20-30 lab=ibias}
-C {devices/lab_pin.sym} 960 -1000 0 0 {name=l_MPD3_-200 lab=pdb}
-C {devices/lab_pin.sym} 1000 -970 0 1 {name=l_MPD3_2030 lab=nb1}
-C {devices/lab_pin.sym} 1000 -1000 0 1 {name=l_MPD3_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 -1000 0 0 {name=MPD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -1030 0 1 {name=l_MPD4_20-30 lab=nb1}
-C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l_MPD4_-200 lab=pd}
-C {devices/lab_pin.sym} 1260 -970 0 1 {name=l_MPD4_2030 lab=vss}
-C {devices/lab_pin.sym} 1260 -1000 0 1 {name=l_MPD4_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -1000 0 0 {name=MPD5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l_MPD5_20-30 lab=nb2}
-C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l_MPD5_-200 lab=pd}
-C {devices/lab_pin.sym} 1520 -970 0 1 {name=l_MPD5_2030 lab=vss}
-C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l_MPD5_200 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 -1000 0 0 {name=MPD6 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -1030 0 1 {name=l_MPD6_20-30 lab=nb3}
-C {devices/lab_pin.sym} 1740 -1000 0 0 {name=l_MPD6_-200 lab=pd}
-C {devices/lab_pin.sym} 1780 -970 0 1 {name=l_MPD6_2030 lab=vss}
-C {devices/lab_pin.sym} 1780 -1000 0 1 {name=l_MPD6_200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -1000 0 0 {name=MPD7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -1030 0 1 {name=l_MPD7_20-30 lab=vdd}
-C {devices/lab_pin.sym} 2000 -1000 0 0 {name=l_MPD7_-200 lab=pdb}
-C {devices/lab_pin.sym} 2040 -970 0 1 {name=l_MPD7_2030 lab=pb1}
-C {devices/lab_pin.sym} 2040 -1000 0 1 {name=l_MPD7_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1200 0 0 {name=MPD8 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1230 0 1 {name=l_MPD8_20-30 lab=vdd}
-C {devices/lab_pin.sym} 180 -1200 0 0 {name=l_MPD8_-200 lab=pdb}
-C {devices/lab_pin.sym} 220 -1170 0 1 {name=l_MPD8_2030 lab=pb2}
-C {devices/lab_pin.sym} 220 -1200 0 1 {name=l_MPD8_200 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -1200 0 0 {name=MPD9 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -1230 0 1 {name=l_MPD9_20-30 lab=vdd}
-C {devices/lab_pin.sym} 440 -1200 0 0 {name=l_MPD9_-200 lab=pdb}
-C {devices/lab_pin.sym} 480 -1170 0 1 {name=l_MPD9_2030 lab=pb3}
-C {devices/lab_pin.sym} 480 -1200 0 1 {name=l_MPD9_200 lab=vdd}
+T {fcamp, drawn by design/fcamp/draw.tcl, sized by design/fcamp/size.tcl} 140 -980 0 0 0.5 0.5 {}
+C {devices/iopin.sym} 100 -800 0 1 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 100 0 0 1 {name=p_vss lab=vss}
+C {devices/ipin.sym} 1720 -240 0 0 {name=p_inp lab=inp}
+C {devices/ipin.sym} 2180 -240 0 1 {name=p_inn lab=inn}
+C {devices/opin.sym} 2620 -400 0 0 {name=p_out lab=out}
+C {devices/ipin.sym} 160 -540 0 0 {name=p_ibias lab=ibias}
+C {devices/ipin.sym} 140 320 0 0 {name=p_pd lab=pd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=M1 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 1 {name=M2 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1930 -130 0 0 {name=M3 W=104 L=1 nf=13 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -720 0 1 {name=M4 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -720 0 0 {name=M5 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 1 {name=M6 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=M7 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -480 0 1 {name=M6P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M7P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 1 {name=M8P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -320 0 0 {name=M9P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 1 {name=M8 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -200 0 0 {name=M9 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -80 0 1 {name=M10 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -80 0 0 {name=M11 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MB1 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -80 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -720 0 0 {name=MB3 W=55.04 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -600 0 0 {name=MB4 W=54.8 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -80 0 0 {name=MB5 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -720 0 0 {name=MB6 W=4.59 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -600 0 0 {name=MB7 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -720 0 0 {name=MB8 W=27.52 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -600 0 0 {name=MB9 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -200 0 0 {name=MB10 W=15.81 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -80 0 0 {name=MB11 W=2.63 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -720 0 0 {name=MB12 W=13.76 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -600 0 0 {name=MB13 W=13.7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -200 0 0 {name=MB14 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -80 0 0 {name=MB15 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -80 0 0 {name=MB16 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -600 0 0 {name=MB17 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -720 0 0 {name=MB18 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 260 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 380 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -440 0 0 {name=MPD3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 420 0 0 {name=MPD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 420 0 0 {name=MPD5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 420 0 0 {name=MPD6 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 260 0 0 {name=MPD7 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 260 0 0 {name=MPD8 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 260 0 0 {name=MPD9 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {folded cascode} 1460 -900 0 0 0.4 0.4 {}
+N 1480 -720 1450 -720 {}
+C {devices/lab_pin.sym} 1450 -720 0 0 {name=l1 lab=vdd}
+N 2520 -720 2550 -720 {}
+C {devices/lab_pin.sym} 2550 -720 0 1 {name=l2 lab=vdd}
+N 1480 -600 1450 -600 {}
+C {devices/lab_pin.sym} 1450 -600 0 0 {name=l3 lab=vdd}
+N 2520 -600 2550 -600 {}
+C {devices/lab_pin.sym} 2550 -600 0 1 {name=l4 lab=vdd}
+N 1480 -480 1450 -480 {}
+C {devices/lab_pin.sym} 1450 -480 0 0 {name=l5 lab=vdd}
+N 2520 -480 2550 -480 {}
+C {devices/lab_pin.sym} 2550 -480 0 1 {name=l6 lab=vdd}
+N 1480 -320 1450 -320 {}
+C {devices/lab_pin.sym} 1450 -320 0 0 {name=l7 lab=vss}
+N 2520 -320 2550 -320 {}
+C {devices/lab_pin.sym} 2550 -320 0 1 {name=l8 lab=vss}
+N 1480 -200 1450 -200 {}
+C {devices/lab_pin.sym} 1450 -200 0 0 {name=l9 lab=vss}
+N 2520 -200 2550 -200 {}
+C {devices/lab_pin.sym} 2550 -200 0 1 {name=l10 lab=vss}
+N 1480 -80 1450 -80 {}
+C {devices/lab_pin.sym} 1450 -80 0 0 {name=l11 lab=vss}
+N 2520 -80 2550 -80 {}
+C {devices/lab_pin.sym} 2550 -80 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 1520 -720 0 1 {name=l13 lab=pb1}
+C {devices/lab_pin.sym} 2480 -720 0 0 {name=l14 lab=pb1}
+C {devices/lab_pin.sym} 1520 -600 0 1 {name=l15 lab=pb2}
+C {devices/lab_pin.sym} 2480 -600 0 0 {name=l16 lab=pb2}
+C {devices/lab_pin.sym} 1520 -480 0 1 {name=l17 lab=pb3}
+C {devices/lab_pin.sym} 2480 -480 0 0 {name=l18 lab=pb3}
+C {devices/lab_pin.sym} 1520 -320 0 1 {name=l19 lab=nb3}
+C {devices/lab_pin.sym} 2480 -320 0 0 {name=l20 lab=nb3}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l21 lab=nb2}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l22 lab=nb2}
+N 1480 -750 1480 -800 {}
+N 2520 -750 2520 -800 {}
+N 1480 -50 1480 0 {}
+N 2520 -50 2520 0 {}
+N 1480 -690 1480 -660 {}
+N 1480 -660 1480 -630 {}
+N 2520 -690 2520 -660 {}
+N 2520 -660 2520 -630 {}
+C {devices/lab_pin.sym} 1480 -660 0 0 {name=l23 lab=fl}
+C {devices/lab_pin.sym} 2520 -660 0 1 {name=l24 lab=fr}
+N 1480 -570 1480 -540 {}
+N 1480 -540 1480 -510 {}
+N 2520 -570 2520 -540 {}
+N 2520 -540 2520 -510 {}
+C {devices/lab_pin.sym} 1480 -540 0 0 {name=l25 lab=cl}
+C {devices/lab_pin.sym} 2520 -540 0 1 {name=l26 lab=cr}
+N 1480 -450 1480 -400 {}
+N 1480 -400 1480 -350 {}
+N 2520 -450 2520 -400 {}
+N 2520 -400 2520 -350 {}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l27 lab=ol}
+N 1480 -290 1480 -260 {}
+N 1480 -260 1480 -230 {}
+N 2520 -290 2520 -260 {}
+N 2520 -260 2520 -230 {}
+C {devices/lab_pin.sym} 1480 -260 0 0 {name=l28 lab=mg}
+C {devices/lab_pin.sym} 2520 -260 0 1 {name=l29 lab=mr}
+N 1480 -170 1480 -140 {}
+N 1480 -140 1480 -110 {}
+N 2520 -170 2520 -140 {}
+N 2520 -140 2520 -110 {}
+C {devices/lab_pin.sym} 1480 -140 0 0 {name=l30 lab=sl}
+C {devices/lab_pin.sym} 2520 -140 0 1 {name=l31 lab=sr}
+N 1820 -270 1820 -660 {}
+N 1820 -660 1480 -660 {}
+N 2080 -270 2080 -660 {}
+N 2080 -660 2520 -660 {}
+N 1820 -210 1820 -190 {}
+N 1820 -190 1950 -190 {}
+N 2080 -210 2080 -190 {}
+N 2080 -190 1950 -190 {}
+N 1950 -160 1950 -190 {}
+C {devices/lab_pin.sym} 1950 -190 0 1 {name=l32 lab=tail}
+N 1820 -240 1850 -240 {}
+C {devices/lab_pin.sym} 1850 -240 0 1 {name=l33 lab=vss}
+N 2080 -240 2050 -240 {}
+C {devices/lab_pin.sym} 2050 -240 0 0 {name=l34 lab=vss}
+N 1950 -130 1980 -130 {}
+C {devices/lab_pin.sym} 1980 -130 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1910 -130 0 0 {name=l36 lab=nb1}
+C {devices/lab_pin.sym} 1950 -100 0 1 {name=l37 lab=vss}
+N 1780 -240 1720 -240 {}
+N 2120 -240 2180 -240 {}
+N 1480 -260 1620 -260 {}
+N 1620 -260 1620 -80 {}
+N 1520 -80 1620 -80 {}
+N 1620 -80 2480 -80 {}
+N 2520 -400 2620 -400 {}
+T {bias network} 140 -900 0 0 0.4 0.4 {}
+N 220 -470 220 -540 {}
+N 220 -540 160 -540 {}
+C {devices/lab_pin.sym} 180 -440 0 0 {name=l38 lab=pdb}
+N 220 -410 220 -140 {}
+N 220 -140 220 -110 {}
+N 180 -80 180 -140 {}
+N 180 -140 220 -140 {}
+C {devices/lab_pin.sym} 180 -80 0 0 {name=l39 lab=nb1}
+N 220 -50 220 0 {}
+N 400 -690 400 -660 {}
+N 400 -660 400 -630 {}
+C {devices/lab_pin.sym} 400 -660 0 1 {name=l40 lab=q1}
+N 400 -570 400 -400 {}
+N 400 -400 400 -110 {}
+C {devices/lab_pin.sym} 400 -400 0 1 {name=l41 lab=pb1}
+C {devices/lab_pin.sym} 360 -720 0 0 {name=l42 lab=pb1}
+C {devices/lab_pin.sym} 360 -600 0 0 {name=l43 lab=pb2}
+C {devices/lab_pin.sym} 360 -80 0 0 {name=l44 lab=nb1}
+N 580 -690 580 -660 {}
+N 580 -660 580 -630 {}
+C {devices/lab_pin.sym} 580 -660 0 1 {name=l45 lab=q2}
+N 580 -570 580 -540 {}
+N 580 -540 580 -110 {}
+N 540 -600 540 -540 {}
+N 540 -540 580 -540 {}
+C {devices/lab_pin.sym} 540 -720 0 0 {name=l46 lab=pb2}
+C {devices/lab_pin.sym} 540 -600 0 0 {name=l47 lab=pb2}
+C {devices/lab_pin.sym} 540 -80 0 0 {name=l48 lab=nb1}
+N 760 -690 760 -660 {}
+N 760 -660 760 -630 {}
+C {devices/lab_pin.sym} 760 -660 0 1 {name=l49 lab=q3}
+N 760 -570 760 -260 {}
+N 760 -260 760 -230 {}
+N 720 -200 720 -260 {}
+N 720 -260 760 -260 {}
+N 760 -170 760 -140 {}
+N 760 -140 760 -110 {}
+C {devices/lab_pin.sym} 760 -140 0 1 {name=l50 lab=q4}
+C {devices/lab_pin.sym} 720 -720 0 0 {name=l51 lab=pb1}
+C {devices/lab_pin.sym} 720 -600 0 0 {name=l52 lab=pb2}
+C {devices/lab_pin.sym} 720 -200 0 0 {name=l53 lab=nb2}
+C {devices/lab_pin.sym} 720 -80 0 0 {name=l54 lab=nb2}
+N 940 -690 940 -660 {}
+N 940 -660 940 -630 {}
+C {devices/lab_pin.sym} 940 -660 0 1 {name=l55 lab=q5}
+N 940 -570 940 -260 {}
+N 940 -260 940 -230 {}
+N 900 -200 900 -260 {}
+N 900 -260 940 -260 {}
+N 940 -170 940 -140 {}
+N 940 -140 940 -110 {}
+N 900 -80 900 -140 {}
+N 900 -140 940 -140 {}
+C {devices/lab_pin.sym} 900 -720 0 0 {name=l56 lab=pb1}
+C {devices/lab_pin.sym} 900 -600 0 0 {name=l57 lab=pb2}
+C {devices/lab_pin.sym} 900 -200 0 0 {name=l58 lab=nb3}
+C {devices/lab_pin.sym} 900 -80 0 0 {name=l59 lab=d1}
+N 1120 -690 1120 -660 {}
+N 1120 -660 1120 -630 {}
+N 1080 -720 1080 -660 {}
+N 1080 -660 1120 -660 {}
+N 1120 -570 1120 -540 {}
+N 1120 -540 1120 -110 {}
+N 1080 -600 1080 -540 {}
+N 1080 -540 1120 -540 {}
+C {devices/lab_pin.sym} 1080 -720 0 0 {name=l60 lab=d2}
+C {devices/lab_pin.sym} 1080 -600 0 0 {name=l61 lab=pb3}
+C {devices/lab_pin.sym} 1080 -80 0 0 {name=l62 lab=nb1}
+N 220 -440 250 -440 {}
+C {devices/lab_pin.sym} 250 -440 0 1 {name=l63 lab=vss}
+N 220 -80 250 -80 {}
+C {devices/lab_pin.sym} 250 -80 0 1 {name=l64 lab=vss}
+N 400 -80 430 -80 {}
+C {devices/lab_pin.sym} 430 -80 0 1 {name=l65 lab=vss}
+N 400 -720 430 -720 {}
+C {devices/lab_pin.sym} 430 -720 0 1 {name=l66 lab=vdd}
+N 400 -600 430 -600 {}
+C {devices/lab_pin.sym} 430 -600 0 1 {name=l67 lab=vdd}
+N 580 -80 610 -80 {}
+C {devices/lab_pin.sym} 610 -80 0 1 {name=l68 lab=vss}
+N 580 -720 610 -720 {}
+C {devices/lab_pin.sym} 610 -720 0 1 {name=l69 lab=vdd}
+N 580 -600 610 -600 {}
+C {devices/lab_pin.sym} 610 -600 0 1 {name=l70 lab=vdd}
+N 760 -720 790 -720 {}
+C {devices/lab_pin.sym} 790 -720 0 1 {name=l71 lab=vdd}
+N 760 -600 790 -600 {}
+C {devices/lab_pin.sym} 790 -600 0 1 {name=l72 lab=vdd}
+N 760 -200 790 -200 {}
+C {devices/lab_pin.sym} 790 -200 0 1 {name=l73 lab=vss}
+N 760 -80 790 -80 {}
+C {devices/lab_pin.sym} 790 -80 0 1 {name=l74 lab=vss}
+N 940 -720 970 -720 {}
+C {devices/lab_pin.sym} 970 -720 0 1 {name=l75 lab=vdd}
+N 940 -600 970 -600 {}
+C {devices/lab_pin.sym} 970 -600 0 1 {name=l76 lab=vdd}
+N 940 -200 970 -200 {}
+C {devices/lab_pin.sym} 970 -200 0 1 {name=l77 lab=vss}
+N 940 -80 970 -80 {}
+C {devices/lab_pin.sym} 970 -80 0 1 {name=l78 lab=vss}
+N 1120 -80 1150 -80 {}
+C {devices/lab_pin.sym} 1150 -80 0 1 {name=l79 lab=vss}
+N 1120 -600 1150 -600 {}
+C {devices/lab_pin.sym} 1150 -600 0 1 {name=l80 lab=vdd}
+N 1120 -720 1150 -720 {}
+C {devices/lab_pin.sym} 1150 -720 0 1 {name=l81 lab=vdd}
+N 400 -750 400 -800 {}
+N 580 -750 580 -800 {}
+N 760 -750 760 -800 {}
+N 940 -750 940 -800 {}
+N 1120 -750 1120 -800 {}
+N 400 -50 400 0 {}
+N 580 -50 580 0 {}
+N 760 -50 760 0 {}
+N 940 -50 940 0 {}
+N 1120 -50 1120 0 {}
+N 100 -800 400 -800 {}
+N 400 -800 580 -800 {}
+N 580 -800 760 -800 {}
+N 760 -800 940 -800 {}
+N 940 -800 1120 -800 {}
+N 1120 -800 1480 -800 {}
+N 1480 -800 2520 -800 {}
+N 100 0 220 0 {}
+N 220 0 400 0 {}
+N 400 0 580 0 {}
+N 580 0 760 0 {}
+N 760 0 940 0 {}
+N 940 0 1120 0 {}
+N 1120 0 1480 0 {}
+N 1480 0 2520 0 {}
+T {power-down} 140 140 0 0 0.4 0.4 {}
+N 220 260 200 260 {}
+N 200 260 200 320 {}
+N 220 380 200 380 {}
+N 200 380 200 320 {}
+N 200 320 140 320 {}
+N 260 290 260 320 {}
+N 260 320 260 350 {}
+C {devices/lab_pin.sym} 260 320 0 1 {name=l82 lab=pdb}
+C {devices/lab_pin.sym} 260 230 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 260 410 0 1 {name=l84 lab=vss}
+N 260 260 290 260 {}
+C {devices/lab_pin.sym} 290 260 0 1 {name=l85 lab=vdd}
+N 260 380 290 380 {}
+C {devices/lab_pin.sym} 290 380 0 1 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 500 230 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 460 260 0 0 {name=l88 lab=pdb}
+C {devices/lab_pin.sym} 500 290 0 1 {name=l89 lab=pb1}
+N 500 260 530 260 {}
+C {devices/lab_pin.sym} 530 260 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 500 390 0 1 {name=l91 lab=nb1}
+C {devices/lab_pin.sym} 460 420 0 0 {name=l92 lab=pd}
+C {devices/lab_pin.sym} 500 450 0 1 {name=l93 lab=vss}
+N 500 420 530 420 {}
+C {devices/lab_pin.sym} 530 420 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 680 230 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 640 260 0 0 {name=l96 lab=pdb}
+C {devices/lab_pin.sym} 680 290 0 1 {name=l97 lab=pb2}
+N 680 260 710 260 {}
+C {devices/lab_pin.sym} 710 260 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l99 lab=nb2}
+C {devices/lab_pin.sym} 640 420 0 0 {name=l100 lab=pd}
+C {devices/lab_pin.sym} 680 450 0 1 {name=l101 lab=vss}
+N 680 420 710 420 {}
+C {devices/lab_pin.sym} 710 420 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 860 230 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 820 260 0 0 {name=l104 lab=pdb}
+C {devices/lab_pin.sym} 860 290 0 1 {name=l105 lab=pb3}
+N 860 260 890 260 {}
+C {devices/lab_pin.sym} 890 260 0 1 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 860 390 0 1 {name=l107 lab=nb3}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l108 lab=pd}
+C {devices/lab_pin.sym} 860 450 0 1 {name=l109 lab=vss}
+N 860 420 890 420 {}
+C {devices/lab_pin.sym} 890 420 0 1 {name=l110 lab=vss}

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# first sizing of fcamp by the nine steps, and the schematic that follows from it
-# usage: tclsh design/fcamp/size.tcl ?output.sch?
+# first sizing of fcamp by the nine steps, written into the W, L and nf of the drawn schematic
+# usage: tclsh design/fcamp/size.tcl ?schematic.sch?
 
-source [file join [file dirname [info script]] .. schwrite.tcl]
+lappend auto_path [file normalize [file join [file dirname [info script]] .. ..]]
+package require fcsize
 
 # square-law constants at tt and 27 C, L = 1 um, from design/fcamp/constants.sp
 set kpn 103e-6
@@ -110,51 +111,53 @@ set c20 [expr {20e-6 / $i6}]
 set c10 [expr {10e-6 / $i6}]
 set c5 [expr {5e-6 / $i6}]
 
-set devices [list \
-    [list M1 n fl inp tail vss $w1 1 10] \
-    [list M2 n fr inn tail vss $w1 1 10] \
-    [list M3 n tail nb1 vss vss $s3 1 $units3] \
-    [list M4 p fl pb1 vdd vdd $w4 1 20] \
-    [list M5 p fr pb1 vdd vdd $w4 1 20] \
-    [list M6 p cl pb2 fl vdd $w6 1 10] \
-    [list M7 p cr pb2 fr vdd $w6 1 10] \
-    [list M6P p ol pb3 cl vdd 120 1 6] \
-    [list M7P p out pb3 cr vdd 120 1 6] \
-    [list M8P n ol nb3 mg vss 60 1 4] \
-    [list M9P n out nb3 mr vss 60 1 4] \
-    [list M8 n mg nb2 sl vss $w10 1 10] \
-    [list M9 n mr nb2 sr vss $w10 1 10] \
-    [list M10 n sl mg vss vss $w10 1 10] \
-    [list M11 n sr mg vss vss $w10 1 10] \
-    [list MB1 n nb1 nb1 vss vss $wunit 1 1] \
-    [list MB2 n pb1 nb1 vss vss [expr {2 * $wunit}] 1 2] \
-    [list MB3 p q1 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f20}]]] \
-    [list MB4 p pb1 pb2 q1 vdd {*}[split_fingers [expr {$w6 * $c20}]]] \
-    [list MB5 n pb2 nb1 vss vss $wunit 1 1] \
-    [list MB6 p q2 pb2 vdd vdd {*}[split_fingers [expr {$w4 * $f10 / $margin_p}]]] \
-    [list MB7 p pb2 pb2 q2 vdd {*}[split_fingers [expr {$w6 * $c10}]]] \
-    [list MB8 p q3 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f10}]]] \
-    [list MB9 p nb2 pb2 q3 vdd {*}[split_fingers [expr {$w6 * $c10}]]] \
-    [list MB10 n nb2 nb2 q4 vss {*}[split_fingers [expr {$w10 * $c10}]]] \
-    [list MB11 n q4 nb2 vss vss {*}[split_fingers [expr {$w10 * $c10 / $margin_n}]]] \
-    [list MB12 p q5 pb1 vdd vdd {*}[split_fingers [expr {$w4 * $f5}]]] \
-    [list MB13 p nb3 pb2 q5 vdd {*}[split_fingers [expr {$w6 * $c5}]]] \
-    [list MB14 n nb3 nb3 d1 vss 2 4 1] \
-    [list MB15 n d1 d1 vss vss 2 4 1] \
-    [list MB16 n pb3 nb1 vss vss $wunit 2 1] \
-    [list MB17 p pb3 pb3 d2 vdd 2 2 1] \
-    [list MB18 p d2 d2 vdd vdd 2 2 1] \
-    [list MPD1 p pdb pd vdd vdd 2 0.5 1] \
-    [list MPD2 n pdb pd vss vss 1 0.5 1] \
-    [list MPD3 n ibias pdb nb1 vss 4 0.5 1] \
-    [list MPD4 n nb1 pd vss vss 1 0.5 1] \
-    [list MPD5 n nb2 pd vss vss 1 0.5 1] \
-    [list MPD6 n nb3 pd vss vss 1 0.5 1] \
-    [list MPD7 p pb1 pdb vdd vdd 1 0.5 1] \
-    [list MPD8 p pb2 pdb vdd vdd 1 0.5 1] \
-    [list MPD9 p pb3 pdb vdd vdd 1 0.5 1] \
+set sizes [dict create \
+    M1 [list $w1 1 10] \
+    M2 [list $w1 1 10] \
+    M3 [list $s3 1 $units3] \
+    M4 [list $w4 1 20] \
+    M5 [list $w4 1 20] \
+    M6 [list $w6 1 10] \
+    M7 [list $w6 1 10] \
+    M6P [list 120 1 6] \
+    M7P [list 120 1 6] \
+    M8P [list 60 1 4] \
+    M9P [list 60 1 4] \
+    M8 [list $w10 1 10] \
+    M9 [list $w10 1 10] \
+    M10 [list $w10 1 10] \
+    M11 [list $w10 1 10] \
+    MB1 [list $wunit 1 1] \
+    MB2 [list [expr {2 * $wunit}] 1 2] \
+    MB3 [split_fingers [expr {$w4 * $f20}]] \
+    MB4 [split_fingers [expr {$w6 * $c20}]] \
+    MB5 [list $wunit 1 1] \
+    MB6 [split_fingers [expr {$w4 * $f10 / $margin_p}]] \
+    MB7 [split_fingers [expr {$w6 * $c10}]] \
+    MB8 [split_fingers [expr {$w4 * $f10}]] \
+    MB9 [split_fingers [expr {$w6 * $c10}]] \
+    MB10 [split_fingers [expr {$w10 * $c10}]] \
+    MB11 [split_fingers [expr {$w10 * $c10 / $margin_n}]] \
+    MB12 [split_fingers [expr {$w4 * $f5}]] \
+    MB13 [split_fingers [expr {$w6 * $c5}]] \
+    MB14 [list 2 4 1] \
+    MB15 [list 2 4 1] \
+    MB16 [list $wunit 2 1] \
+    MB17 [list 2 2 1] \
+    MB18 [list 2 2 1] \
+    MPD1 [list 2 0.5 1] \
+    MPD2 [list 1 0.5 1] \
+    MPD3 [list 4 0.5 1] \
+    MPD4 [list 1 0.5 1] \
+    MPD5 [list 1 0.5 1] \
+    MPD6 [list 1 0.5 1] \
+    MPD7 [list 1 0.5 1] \
+    MPD8 [list 1 0.5 1] \
+    MPD9 [list 1 0.5 1] \
 ]
 
-set out [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] fcamp.sch]}]
-sch_write $out $devices {vdd io vss io inp i inn i out o ibias i pd i} \
-    "fcamp, written by design/fcamp/size.tcl"
+set schematic [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] fcamp.sch]}]
+if {[catch {fcsize::schematic::write $schematic $sizes} message]} {
+    puts stderr "size.tcl: $message"
+    exit 1
+}

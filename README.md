@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` netlists every design and bench from its xschem schematic and generates every layout under build/. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
+`make` netlists every design and bench from its xschem schematic, generates every layout, and redraws and re-sizes every schematic into build/drawing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
 
 fcsize is run on its own:
 
@@ -32,7 +32,7 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | bin/ | the fcsize command |
 | specs/ | op-amp specifications |
 | process/ | square-law constants |
-| design/NAME/ | schematic, symbol and sizing script of each block |
+| design/NAME/ | schematic, symbol, drawing script and sizing script of each block |
 | benches/ | testbench schematics |
 | layout/ | Magic Tcl layout generators |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -156,7 +156,7 @@ Schematic writer
 - an instance name appears twice;
 - a device has no W, L or nf attribute, has one twice, or has a quoted value;
 - a W or L is not a positive number, or nf is not a positive whole number;
-- an instance record is garbled or its attributes are never closed.
+- an instance record is garbled, or a brace of any record is never closed.
 
 Tests
 -----

@@ -43,6 +43,18 @@ proc fcsize::fail {message} {
     return -code error -errorcode FCSIZE $message
 }
 
+# a new file in place of the old, whole or not at all
+proc fcsize::replace_file {path text} {
+    set temporary $path.tmp[pid]
+    if {[catch {open $temporary w} channel]} {
+        fail "$path: cannot be written"
+    }
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
 proc fcsize::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }

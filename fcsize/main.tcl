@@ -22,13 +22,7 @@ proc fcsize::write_sizes {path result command} {
         lappend lines [format "%-4s %s %.6g %.6g" $device [dict get $size type] \
             [dict get $size w] [dict get $size l]]
     }
-    set temporary $path.tmp[pid]
-    if {[catch {open $temporary w} channel]} {
-        fail "$path: cannot be written"
-    }
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
+    replace_file $path [join $lines \n]\n
 }
 
 proc fcsize::usage_error {message} {

@@ -18,34 +18,41 @@ proc fcsize::schematic::brace_end {text start} {
     return -1
 }
 
-# one {symbol first last line} for every instance record, first and last bounding its attributes
+# one {symbol first last line} for every instance record, first and last bounding its attributes;
+# braced fields of every record are skipped whole, so a text line inside one is never read as a record
 proc fcsize::schematic::instances {path text} {
     set found {}
     set position 0
-    while {$position < [string length $text]} {
-        set eol [string first \n $text $position]
-        if {$eol < 0} {
-            set eol [string length $text]
-        }
-        if {[string index $text $position] eq "C"} {
-            set line [expr {[regexp -all \n [string range $text 0 $position]] + 1}]
-            set header [string range $text $position $eol]
-            if {![regexp -indices {\AC \{([^\{\}]*)\} +\S+ +\S+ +\S+ +\S+ +\{} $header whole symbol]} {
-                fcsize::fail "$path:$line: instance record not understood"
+    set line 1
+    set length [string length $text]
+    while {$position < $length} {
+        set stop $position
+        while {1} {
+            set newline [string first \n $text $stop]
+            set open [string first \{ $text $stop]
+            if {$newline < 0} {
+                set newline $length
             }
-            set symbol [string range $header {*}$symbol]
-            set open [expr {$position + [lindex $whole 1]}]
+            if {$open < 0 || $open > $newline} {
+                break
+            }
             set close [brace_end $text $open]
             if {$close < 0} {
-                fcsize::fail "$path:$line: attributes are not closed"
+                fcsize::fail "$path:$line: braces are not closed"
             }
-            lappend found [list $symbol [expr {$open + 1}] [expr {$close - 1}] $line]
-            set eol [string first \n $text $close]
-            if {$eol < 0} {
-                set eol [string length $text]
-            }
+            set stop [expr {$close + 1}]
         }
-        set position [expr {$eol + 1}]
+        set record [string range $text $position [expr {$newline - 1}]]
+        if {[string index $record 0] eq "C"} {
+            if {![regexp -indices {\AC \{([^\{\}]*)\} +\S+ +\S+ +\S+ +\S+ +\{} $record whole symbol]} {
+                fcsize::fail "$path:$line: instance record not understood"
+            }
+            set open [expr {$position + [lindex $whole 1]}]
+            lappend found [list [string range $record {*}$symbol] [expr {$open + 1}] \
+                [expr {[brace_end $text $open] - 1}] $line]
+        }
+        incr line [expr {[regexp -all \n $record] + 1}]
+        set position [expr {$newline + 1}]
     }
     return $found
 }
@@ -115,12 +122,5 @@ proc fcsize::schematic::write {path sizes} {
         lassign $edit start end value
         set text [string replace $text $start $end $value]
     }
-    set temporary $path.tmp[pid]
-    if {[catch {open $temporary w} channel]} {
-        fcsize::fail "$path: cannot be written"
-    }
-    fconfigure $channel -translation binary
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    fcsize::replace_file $path $text
 }

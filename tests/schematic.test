@@ -47,6 +47,12 @@ test schematic-twice {a second run leaves the file byte-identical} -body {
     expr {[bytes $path] eq $first}
 } -result 1
 
+test schematic-text-lines {a text record whose lines look like an instance is left alone} -body {
+    set path [copy text_lines.sch]
+    fcsize::schematic::write $path $pair_sizes
+    expr {[bytes $path] eq [bytes [file join $cases text_lines_sized.sch]]}
+} -result 1
+
 test schematic-absent {a sized device missing from the schematic is named} -body {
     refused pair.sch [dict merge $pair_sizes {MX {1 1 1}}]
 } -match glob -result {1 {*MX is sized but is not in the schematic} 1}
@@ -63,9 +69,9 @@ test schematic-missing {a missing schematic fails} -body {
     fcsize::schematic::write [file join $scratch absent.sch] $pair_sizes
 } -returnCodes error -match glob -result {*absent.sch: cannot be read}
 
-test schematic-unclosed {attributes that are never closed fail} -body {
+test schematic-unclosed {braces that are never closed fail} -body {
     refused unclosed.sch $pair_sizes
-} -match glob -result {1 {*unclosed.sch:10: attributes are not closed} 1}
+} -match glob -result {1 {*unclosed.sch:10: braces are not closed} 1}
 
 test schematic-short-record {an instance record with a field missing fails} -body {
     refused short_record.sch $pair_sizes

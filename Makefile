@@ -1,12 +1,13 @@
 DESIGNS := fcamp
+CORNERS := tt ss_hot ff_cold sf_hot fs_cold ss_cold
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist benches layout drawing test clean
+.PHONY: all netlist benches layout process sizing test clean
 .DELETE_ON_ERROR:
 
-all: netlist benches layout drawing
+all: netlist benches layout process sizing
 
 netlist: $(DESIGNS:%=build/netlist/%.spice)
 
@@ -14,7 +15,9 @@ benches: $(BENCHES:%=build/benches/%.spice)
 
 layout: $(DESIGNS:%=build/gds/%.gds)
 
-drawing: $(DESIGNS:%=build/drawing/%.sch)
+process: $(CORNERS:%=build/process/sky130_%.tcl)
+
+sizing: $(DESIGNS:%=build/sizing/%.sch)
 
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
@@ -33,11 +36,15 @@ build/gds/%.gds: build/netlist/%.spice layout/%.tcl layout/lib.tcl
 	    $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@
 
+build/process/sky130_%.tcl: fcsize/extract.tcl fcsize/input.tcl signoff/fcamp.limits.toml
+	bin/fcsize extract --corner $*
+
 # the committed schematic is held equal to this by signoff's rebuilt check
-build/drawing/%.sch: design/%/draw.tcl design/%/size.tcl $(wildcard fcsize/*.tcl)
+build/sizing/%.sch: design/%/draw.tcl specs/%.spec $(wildcard fcsize/*.tcl) \
+		build/process/sky130_tt.tcl build/process/sky130_ss_cold.tcl build/process/sky130_ss_hot.tcl
 	@mkdir -p $(@D)
 	tclsh design/$*/draw.tcl $@.part
-	tclsh design/$*/size.tcl $@.part > /dev/null
+	bin/fcsize size specs/$*.spec --process sky130 --schematic $@.part > build/sizing/$*.txt
 	mv $@.part $@
 
 .PHONY: xschem-home

@@ -20,18 +20,18 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R2
      - high
      - The 0.5 V headroom was split for tt, not for ss at 125 C, and lambda at 0.3 V is 0.25 to 1.0 1/V.
-     - Steps 3 and 4 size for square-law saturation voltages of 0.13 V (PMOS) and 0.11 V (NMOS), so the ss_hot saturation voltages fit the headroom. Gain estimate uses gds/ID at each device's own VDS (design/fcamp/constants.sp).
-     - schematic run at every corner in doc/fcamp_sizing.rst, swing rows
+     - Steps 3 and 4 size for square-law saturation voltages of 0.13 V (PMOS) and 0.11 V (NMOS), so the ss_hot saturation voltages fit the headroom. ``fcsize extract`` tables gds/ID against VDS from 0.1 V to 4 V at every corner, and step 8 of the sky130 mode reads each device's gds at its own VDS.
+     - schematic run at every corner in doc/fcamp_sizing.rst, swing rows, and the gain row of ``fcsize verify`` (hand 212,400 V/V against 224,600 V/V simulated at tt)
    * - R3
      - high
      - A quarter-W/L diode as cascode reference left M10 and M11 in triode once body effect was counted.
-     - Stacked replica references (MB10 over MB11 for nb2, MB7 over MB6 for pb2), the lower copy six times narrower to set the margin.
-     - gain and swing rows at every corner
+     - Stacked replica references (MB10 over MB11 for nb2, MB7 over MB6 for pb2). fcsize makes the lower copy narrower by the factor that holds VDS of the source devices at VDS(sat) plus 0.1 V (5.9 for MB6, 11.1 for MB11).
+     - gain and swing rows at every corner, and the node voltages fr and sr of ``fcsize verify`` (within 35 mV of the hand figures)
    * - R4
      - high
      - A plain PMOS diode mirrored into M4 and M5 at 0.3 V gave 131 uA instead of 160 uA, and the cascodes starved while slewing.
      - Cascoded PMOS reference MB3 and MB4 at the VSD of M4.
-     - ``tclsh design/fcamp/checks/run.tcl cascode`` prints the cascode current at mid-slew (31.6 uA to 37.1 uA over the five corners), and the slew rows
+     - ``tclsh design/fcamp/checks/run.tcl cascode`` prints the cascode current at mid-slew (30.7 uA to 35.7 uA over the five corners), and the slew rows
    * - R5
      - high
      - With vddl at 0 V the latch node of lshv floats and pd settled at 0.6 V to 0.9 V, so the amplifier turned on.
@@ -50,13 +50,13 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R8
      - medium
      - Squared headroom hides infeasible input, and step 6 ignores body effect.
-     - fcsize tests each headroom of steps 3, 4, 6 and 7 against 50 mV before squaring it, and stops on any result that is not finite. VT1 at the source-to-bulk voltage of step 6 waits for the constants from the kit's models. The first sizing in design/fcamp/size.tcl takes VT1 as 0.90 V for step 6 and makes M3 nine times step 6's minimum.
-     - ``tests/fcsize_limits.test`` (each headroom just past and just inside 50 mV), fault fcsize_step6_squared, pending row sizing:extraction for VT1, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3
+     - fcsize tests each headroom of steps 3, 4, 6 and 7 against 50 mV before squaring it, and stops on any result that is not finite. In the sky130 mode step 6 takes the ss and -40 C constants and reads VT1 at the tail's VSB from the extracted table (1.011 V against 0.879 V at VSB = 0), and keeps 0.24 V of margin above VDS(sat) of M3.
+     - ``tests/fcsize_limits.test`` and ``tests/fcsize_sky130.test`` (each headroom just past and just inside 50 mV), faults fcsize_step6_squared and fcsize_step6_no_body, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3 (0.27 V of margin simulated)
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
-     - The build netlists and lays out the committed schematic. GB at ss_hot is 11.66 MHz on the schematic and 11.48 MHz extracted, and the fault gives 8.70 MHz.
-     - the half_input_pair_w fault entry of signoff/fcamp.toml, and pending row sizing:schematic for the rebuilt check
+     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 11.79 MHz and the fault gives 9.20 MHz.
+     - the half_input_pair_w fault entry and the rebuilt entry of signoff/fcamp.toml
    * - R10
      - medium
      - Shorting the ibias pin to vss in power-down kept the chip's reference sinking 10 uA.
@@ -70,7 +70,7 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R12
      - low
      - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
-     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 103 dB at ss_hot with L = 1 um, so the 5000 V/V stretch row is met. Offset needs about 7.5 times the area in M4, M5, M10 and M11, which is not spent, and sigma is 2.86 mV.
+     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 103.8 dB at ss_hot with L = 1 um, so the 5000 V/V stretch row is met. The re-sizing by fcsize sizes M6 to M11 at I4, as the reference does, which enlarged M8 to M11 and brought the offset sigma from 2.86 mV to 1.74 mV, still above 1 mV.
      - stretch rows gain_stretch (met) and offset_sigma (missed, listed in signoff/pending)
    * - S1
      - medium

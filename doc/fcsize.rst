@@ -1,7 +1,7 @@
 fcsize
 ======
 
-fcsize sizes a folded-cascode operational amplifier by the nine steps of Design Approach for the Folded-Cascode Op Amp. It reads an op-amp specification and a set of square-law constants, runs the steps on them, and prints the currents, the size ratios S = W/L of M1 to M11 and the figures of each step. It is a Tcl 8.6 package (``fcsize/``, ``package require fcsize``) with the command ``bin/fcsize``, and needs tcllib for its options.
+fcsize sizes a folded-cascode operational amplifier by the nine steps of Design Approach for the Folded-Cascode Op Amp. It reads an op-amp specification and a set of square-law constants, runs the steps on them, and prints the currents, the size ratios S = W/L of M1 to M11 and the figures of each step. With the constants of the kit's models (the sky130 mode) it also sizes the bias network, the protection cascodes and the power-down switches of fcamp, and writes every W, L and nf into the schematic. It is a Tcl 8.6 package (``fcsize/``, ``package require fcsize``) with the command ``bin/fcsize``, and needs tcllib for its options.
 
 Commands
 --------
@@ -10,10 +10,17 @@ Commands
 
    bin/fcsize example
    bin/fcsize size SPEC --process NAME|FILE ?--out FILE?
+   bin/fcsize size SPEC --process sky130 ?--schematic FILE? ?--constants FOLDER? ?--out FILE?
+   bin/fcsize extract ?--corner NAME? ?--limits FILE? ?--out FOLDER?
+   bin/fcsize verify SPEC --process sky130 --schematic FILE ?--constants FOLDER? ?--folder FOLDER?
 
 ``fcsize example`` sizes ``specs/example_6_5_3.spec`` with ``process/textbook.tcl`` in the example mode, which reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-3.
 
 ``fcsize size`` sizes the specification SPEC with the constants of ``--process``, either a name under ``process/`` (``textbook``) or the path of a constants file. It keeps full precision throughout. With ``--out`` it also writes the sizes to FILE, one line for each device with its type, W and L in metres. The file is written to a temporary name and renamed, so a failed run leaves an existing FILE as it was.
+
+``--process sky130`` selects the sky130 mode (below). It reads the extracted constants of tt, ss_cold and ss_hot from ``build/process/`` or from the ``--constants`` folder, and runs ``fcsize extract`` for a corner whose file is missing. ``--schematic`` writes W, L and nf of every device into the xschem schematic FILE in place, through the schematic writer, and is refused in the textbook mode, which sizes only M1 to M11.
+
+``fcsize extract`` and ``fcsize verify`` are described in their own sections.
 
 Specification
 -------------
@@ -55,7 +62,7 @@ key                    replaces      must be
 ``vin_min_target``     ``vin_min``   at most the limit
 =====================  ============  ===================
 
-``specs/fcamp.spec`` holds the limits of fcamp and its targets (13 V/us of slew, 14.5 MHz of GB, and saturation voltages of 0.13 V for M4 to M7 and 0.11 V for M8 to M11).
+``specs/fcamp.spec`` holds the limits of fcamp and its targets (13 V/us of slew, 15 MHz of GB, and saturation voltages of 0.13 V for M4 to M7 and 0.11 V for M8 to M11), and the keys of the sky130 mode.
 
 Process constants
 -----------------
@@ -93,6 +100,54 @@ step   relation                    what fcsize computes
 =====  ==========================  ===================================================================
 
 M6 to M11 are sized for the whole of I4, which they carry while the amplifier slews, and step 8 takes them at I4 - I3/2. Each headroom of steps 3, 4, 6 and 7 must exceed 50 mV before it is squared, because a squared negative headroom would give a plausible size. Step 8 stops when Avd is below ``gain_min`` and step 9 when Pdiss is above ``pdiss_max``. W is S times the length of each device.
+
+Sky130 mode
+-----------
+
+``--process sky130`` sizes fcamp as it is drawn. The nine steps run on the constants extracted at tt, with four changes that the kit's devices and fcamp's bias network need. Step 1 rounds I3 up to a whole number of ibias units, because M3 is that many copies of the bias diode MB1. Step 6 takes the ss_cold constants (ss, -40 C), where VT1 is highest, and reads VT1 from the extracted VT(VSB) table at the source-to-bulk voltage that the step implies, found by iteration. It then sizes M3 for the headroom left once ``tail_margin`` is kept above its VDS(sat). Step 8 works out the operating point at tt, with the output and the input common mode at vcm, halfway between ``vin_min`` and ``vin_max``. It takes the gain with both cascodes of each side (M7 and M7P over M5 and M2, M9 and M9P over M11). Each gds is gds/ID from the table at the device's own VDS times its current, gm follows the square law, and gmb is eta gm with eta the slope of the VT(VSB) table. k is R down / R up, which is the reference's k for a stack of cascodes. Step 9 counts the reference branches and ibias in the supply current.
+
+The mode needs these keys in the specification besides those of the first table.
+
+===================  =====  ==================================================================
+key                  unit   meaning
+===================  =====  ==================================================================
+``ibias``            A      bias current into the ibias pin, the unit of every mirror
+``tail_margin``      V      VDS of M3 above its VDS(sat) at ``vin_min``, ss -40 C
+``margin_source_p``  V      VSD of M4 and M5 above VSD(sat), set by the pb2 replica
+``margin_source_n``  V      VDS of M10 and M11 above VDS(sat), set by the nb2 replica
+``vg_protect_n``     V      gate of M8P and M9P (nb3)
+``vg_protect_p``     V      gate of M6P and M7P (pb3)
+``protect_drop``     V      triode drop of M7P at the highest output and of M9P at the lowest
+``l_stack_n``        m      L of the nb3 diodes MB14 and MB15
+``l_stack_p``        m      L of the pb3 diodes MB17 and MB18
+``l_switch``         m      L of the power-down devices MPD1 to MPD9
+``w_switch``         m      W of the power-down switches and of the inverter's NMOS
+``finger_w_max``     m      widest finger
+===================  =====  ==================================================================
+
+Every device is drawn with the fewest fingers no wider than ``finger_w_max``, an even count for the matched pairs, and fingers on a 10 nm grid. The bias network follows the currents of the steps. The reference branches carry 2, 1, 1, 0.5 and 0.5 times ibias.
+
+==============  =====================================================================================
+device          rule
+==============  =====================================================================================
+M3, MB1         M3 is I3 / ibias fingers, each one MB1, from step 6
+MB2, MB5        two units and one unit of MB1, the sinks of the pb1 and pb2 branches
+MB3, MB4        M4 and M6 at 2 ibias and their own current density, the cascoded pb1 reference
+MB6, MB7        MB7 is M6 at ibias. MB6 is M4 at ibias made narrower by m, so VSD of M4 is VSD(sat) + ``margin_source_p``
+MB8, MB9        M4 and M6 at ibias, the source of the nb2 branch
+MB10, MB11      MB10 is M8 at ibias, MB11 is M10 at ibias made narrower by m for ``margin_source_n``
+MB12, MB13      M4 and M6 at ibias / 2, the source of the nb3 stack
+MB14, MB15      two equal diodes at ibias / 2 whose VGS add up to ``vg_protect_n``, the upper one with body effect
+MB16            one unit of MB1 at twice its length, the ibias / 2 sink of the pb3 stack
+MB17, MB18      two equal diodes at ibias / 2 that hold pb3 at ``vg_protect_p``
+M6P to M9P      S = I6 / (KP' Vov ``protect_drop``), with Vov the overdrive at the end of the output range
+MPD2 to MPD9    ``w_switch`` by ``l_switch``
+MPD1            ``w_switch`` KP'n / KP'p, so that the pd inverter switches near mid-supply
+==============  =====================================================================================
+
+The narrowing m of a stacked replica follows from the square law, with the source copy in triode under the diode copy of the cascode: VDS of the source is (Vov,c\ :sup:`2` + m Vov,s\ :sup:`2`)\ :sup:`1/2` - Vov,c. Each stack is solved by bisection for the overdrive of its two diodes.
+
+The report adds the bias figures, the node voltages at tt, every device with W, L, nf and current, and GB at ss_hot for the input pair as sized and with half its W. The planted fault ``half_input_pair_w`` is caught only while that second figure stays below the 10 MHz of the gbw row, with margin for the model's moderate inversion, which the square law does not see.
 
 Output
 ------
@@ -141,7 +196,9 @@ fcsize prints a message that starts with ``fcsize:`` on standard error, prints n
 - a headroom of step 3, 4, 6 or 7 is 50 mV or less;
 - a result is not finite;
 - Avd is below ``gain_min`` (step 8) or Pdiss above ``pdiss_max`` (step 9);
-- the ``--out`` file cannot be written.
+- the ``--out`` file cannot be written;
+- in the sky130 mode, a sky130 key is missing or not above zero, the ss_cold constants are missing, a VDS or VSB falls outside the extracted tables, a diode stack cannot reach its voltage, a protection cascode has 50 mV of overdrive or less, or a tail unit is wider than ``finger_w_max``;
+- the schematic writer refuses the schematic (see below), which is then left as it was.
 
 The message names the file and line, the key, or the step. A usage error (an unknown command or option, a missing SPEC or ``--process``) exits with status 2. For example, ``bin/fcsize size tests/cases/fcsize/step6_infeasible.spec --process textbook`` prints::
 
@@ -158,7 +215,46 @@ Schematic writer
 - a W or L is not a positive number, or nf is not a positive whole number;
 - an instance record is garbled, or a brace of any record is never closed.
 
+Extraction
+----------
+
+``fcsize extract`` writes ``build/process/sky130_CORNER.tcl`` for every ``[[corner]]`` of the limits file (``signoff/fcamp.limits.toml`` unless ``--limits`` is given) and for ss_cold (ss, -40 C), which step 6 uses. ``--corner`` extracts one corner. Each corner runs one deck for each device type in its own folder under ``build/process/run/`` with ngspice in batch and one thread. The device is W = 10 um, L = 1 um. The deck sweeps the gate at VDS = 2.5 V for each VSB of 0 V to 3 V, then at each VDS of the table and 2 mV either side of it, and writes every sweep to ``sweeps.txt``.
+
+KP' and VT are a least-squares fit of the square root of the drain current against VGS over a window of current density, 0.42 uA to 1.67 uA per square for the NMOS and 0.18 uA to 0.72 uA for the PMOS. These are the densities at which the tt constants put the overdrive at 0.1 V and 0.2 V, which holds the design's saturation voltages (0.11 V to 0.14 V). A device of fcamp keeps its density over the corners because ibias and its size fix it, so the window is a density and not an overdrive. A window of overdrive slides to about a quarter of the density at 125 C and gives less than half the KP' there (22 uA/V2 against 49 uA/V2 for the NMOS at ss_hot). VT at each VSB comes from the same fit. gds/ID is the central difference of the terminal drain current, substrate current included, at the gate voltage that gives 0.94 uA per square (NMOS) or 0.41 uA (PMOS).
+
+===========================  =================================================================
+constant                     meaning
+===========================  =================================================================
+``kp_n``, ``kp_p``           KP' from the window fit
+``vt_n``, ``vt_p``           VT from the window fit at VSB = 0, the PMOS as a magnitude
+``lambda_n``, ``lambda_p``   gds/ID at 3 V, in the textbook constants' place
+``vt_n_sb_X``                VT at VSB = X for X of 0.5, 1, 1.5, 2, 2.5 and 3 V
+``lambda_n_vds_X``           gds/ID at VDS = X for X of 0.1 V to 4 V (15 points)
+===========================  =================================================================
+
+A failed ngspice run, an error line in its output or a garbled ``sweeps.txt`` stops fcsize with the deck's path in the message, and no constants file is written. At tt the fit gives 82.5 uA/V2 and 0.748 V for the NMOS and 35.5 uA/V2 and 0.962 V for the PMOS (``make process`` on the commit that added this text).
+
+Verification
+------------
+
+``fcsize verify`` sizes the specification as ``fcsize size`` does, netlists the schematic with xschem and simulates it at tt in one ngspice run under ``build/verify/``. The deck holds two copies of the amplifier. One is a follower at vcm for the operating point and for a step from ``vin_min`` to ``vin_max`` and back, and the other holds its output at vcm with the L-C servo of the ac bench for the gain at 1 Hz and the unity-gain frequency. fcsize prints each hand figure beside the simulated one and fails when a pair is outside its tolerance.
+
+==================  =========================================  =========
+figure              simulated as                               tolerance
+==================  =========================================  =========
+gm1                 gm of M1 at the operating point            15%
+GB                  unity-gain frequency of the open loop      15%
+slew rate           rising and falling, 20% to 80%             15%
+gain                v(out) / (v(inp) - v(inn)) at 1 Hz         40%
+supply current      current from vdd plus the ibias current    15%
+node voltages       the bias nets and the branch nodes         0.15 V
+==================  =========================================  =========
+
+Every tolerance catches a factor of 2. The gain's is the widest because it is a product of five gm ro terms. GB at ss_hot is not simulated here. The ss_hot ac run of ``signoff run`` is its second calculation.
+
 Tests
 -----
 
 ``tests/fcsize_example.test`` holds the seven figures of the example, its intermediates and the full-precision S3 and Avd. ``tests/fcsize_limits.test`` puts every headroom, the current ratio, the gain and the power limit just past and just inside their limits, tests every target against its limit, and runs step 7 with each of steps 3 and 7 giving the greater S4. ``tests/fcsize_input.test`` runs ``bin/fcsize`` on the faulty files under ``tests/cases/fcsize/`` and checks that ``--out`` is left alone by a failed run. The faults ``fcsize_example_unrounded`` and ``fcsize_step6_squared`` of ``signoff/fcamp.toml`` plant a missing rounding and an unchecked step-6 headroom, and the tests must catch each. ``tests/schematic.test`` runs the schematic writer on the small schematics under ``tests/cases/schematic/``, and the fault ``schematic_unsized_kept`` plants a writer that passes over an unsized device.
+
+``tests/fcsize_sky130.test`` sizes ``specs/fcamp.spec`` with the constants under ``tests/cases/fcsize/sky130/`` (tt, ss_cold and ss_hot as ``fcsize extract`` wrote them). It checks steps 1, 3, 5, 6 and 8 against the same relations worked from the constants file, puts the step-6 headroom, the protection cascodes' overdrive, the gain and the power just past and just inside their limits, and runs ``--schematic`` on a copy of the schematic twice (the second run changes nothing) and on a copy that lacks a device (left byte-identical). The fault ``fcsize_step6_no_body`` plants a step 6 that ignores body effect. ``tests/fcsize_extract.test`` fits the committed output of a tt nfet run (``tests/fixtures/extract/``), refuses the garbled copies and limits files under ``tests/cases/extract/``, recovers exact square-law data, runs ngspice once at tt, and compares gm and gds/ID with ngspice's own operating point. ``tests/fcsize_verify.test`` puts every tolerance just inside and just past its edge in both directions, parses a committed run (``tests/fixtures/verify/``) and garbled copies of it, and runs ``fcsize verify`` on fcamp.

@@ -5,7 +5,7 @@ namespace eval fcsize {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {input steps report schematic main} {
+foreach part {input steps sky130 report schematic extract verify main} {
     source [file join $fcsize::home $part.tcl]
 }
 unset part

@@ -133,8 +133,9 @@ proc fcsize::target_names {} {
 
 proc fcsize::parse_spec {text source} {
     variable spec_keys
+    variable sky130_spec_keys
     set required [dict keys $spec_keys]
-    set optional [target_names]
+    set optional [concat [target_names] [dict keys $sky130_spec_keys]]
     set spec [parse_pairs $text $source [concat $required $optional]]
     missing $spec $required $source
     if {[catch {check_spec $spec} message]} {
@@ -147,19 +148,28 @@ proc fcsize::read_spec {path} {
     parse_spec [read_text $path] $path
 }
 
+# the textbook's six constants, or the extracted set of the sky130 mode
 proc fcsize::parse_process {text source} {
     variable process_keys
-    set process [parse_pairs $text $source $process_keys set]
-    missing $process $process_keys $source
+    set keys [sky130_process_keys]
+    set process [parse_pairs $text $source $keys set]
+    if {[dict size $process] > [llength $process_keys]} {
+        missing $process $keys $source
+    } else {
+        missing $process $process_keys $source
+    }
     if {[catch {check_process $process} message]} {
         fail "$source: $message"
     }
     return $process
 }
 
-# a name under process/, or a path
+# a name under process/, sky130 for the extracted tt constants, or a path
 proc fcsize::read_process {name} {
     variable home
+    if {$name eq "sky130"} {
+        return [dict get [read_sky130 {} tt] tt]
+    }
     set path $name
     if {[file tail $name] eq $name && [file extension $name] eq ""} {
         set path [file join [file dirname $home] process $name.tcl]
@@ -219,4 +229,25 @@ proc fcsize::target {spec limit} {
         return [dict get $spec ${limit}_target]
     }
     return [dict get $spec $limit]
+}
+
+# extracted constants of each corner, extracted first where the file is missing
+proc fcsize::read_sky130 {folder args} {
+    variable home
+    if {$folder eq ""} {
+        set folder [file join [file dirname $home] build process]
+    }
+    set corners [dict create]
+    foreach corner $args {
+        set path [file join $folder sky130_$corner.tcl]
+        if {![file isfile $path]} {
+            extract::command [list --corner $corner --out $folder]
+        }
+        set constants [parse_process [read_text $path] $path]
+        if {![is_sky130 $constants]} {
+            fail "$path: not an extracted set of constants"
+        }
+        dict set corners $corner $constants
+    }
+    return $corners
 }

@@ -3,7 +3,9 @@ package require cmdline
 namespace eval fcsize {
     variable usage {usage:
   fcsize example
-  fcsize size SPEC --process NAME|FILE ?--out FILE?}
+  fcsize size SPEC --process NAME|FILE ?--out FILE? ?--schematic FILE? ?--constants FOLDER?
+  fcsize extract ?--corner NAME? ?--limits FILE? ?--out FOLDER?
+  fcsize verify SPEC --process sky130 --schematic FILE ?--constants FOLDER? ?--folder FOLDER?}
 }
 
 proc fcsize::example {} {
@@ -45,8 +47,10 @@ proc fcsize::run {arguments} {
             if {$spec_path eq "" || [string match -* $spec_path]} {
                 usage_error "fcsize size needs a specification file first\n$usage"
             }
-            set options {{process.arg "" "constants: a name under process/ or a file"}
-                         {out.arg "" "file for the sizes"}}
+            set options {{process.arg "" "constants: sky130, a name under process/ or a file"}
+                         {out.arg "" "file for the sizes"}
+                         {schematic.arg "" "xschem schematic whose W, L and nf are written"}
+                         {constants.arg "" "folder of the extracted constants (build/process)"}}
             if {[catch {cmdline::getoptions arguments $options "size SPEC"} values]} {
                 usage_error $values
             }
@@ -57,13 +61,31 @@ proc fcsize::run {arguments} {
                 usage_error "fcsize size needs --process\n$usage"
             }
             set spec [read_spec $spec_path]
-            set process [read_process [dict get $values process]]
-            set result [design $spec $process]
-            set text [report $result]
+            set schematic [dict get $values schematic]
+            if {[dict get $values process] eq "sky130"} {
+                set corners [read_sky130 [dict get $values constants] tt ss_cold ss_hot]
+                set result [design_sky130 $spec [dict get $corners tt] [dict remove $corners tt]]
+                set text [report_sky130 $result]
+            } else {
+                if {$schematic ne ""} {
+                    usage_error "fcsize size: --schematic needs --process sky130, which sizes every device"
+                }
+                set result [design $spec [read_process [dict get $values process]]]
+                set text [report $result]
+            }
             if {[dict get $values out] ne ""} {
                 write_sizes [dict get $values out] $result "fcsize size $spec_path"
             }
+            if {$schematic ne ""} {
+                schematic::write $schematic [schematic_sizes [dict get $result devices]]
+            }
             puts $text
+        }
+        extract {
+            extract::command $arguments
+        }
+        verify {
+            verify::command $arguments
         }
         help - -h - --help {
             puts $usage

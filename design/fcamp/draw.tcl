@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# types out the drawing of fcamp.sch with placeholder sizes; run size.tcl on it afterwards
+# types out the drawing of fcamp.sch with placeholder sizes; fcsize size --schematic sizes it afterwards
 # usage: tclsh design/fcamp/draw.tcl ?output.sch?
 
 set pins [dict create]
@@ -321,7 +321,7 @@ puts $chan "v \{xschem version=3.4.5 file_version=1.2\}"
 foreach record {G K V S E} {
     puts $chan "$record \{\}"
 }
-puts $chan "T \{fcamp, drawn by design/fcamp/draw.tcl, sized by design/fcamp/size.tcl\} 140 -980 0 0 0.5 0.5 \{\}"
+puts $chan "T \{fcamp, drawn by design/fcamp/draw.tcl, sized by fcsize from specs/fcamp.spec\} 140 -980 0 0 0.5 0.5 \{\}"
 foreach name {vdd vss inp inn out ibias pd} {
     puts $chan [dict get $pins $name]
 }

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fcamp, drawn by design/fcamp/draw.tcl, sized by design/fcamp/size.tcl} 140 -980 0 0 0.5 0.5 {}
+T {fcamp, drawn by design/fcamp/draw.tcl, sized by fcsize from specs/fcamp.spec} 140 -980 0 0 0.5 0.5 {}
 C {devices/iopin.sym} 100 -800 0 1 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} 100 0 0 1 {name=p_vss lab=vss}
 C {devices/ipin.sym} 1720 -240 0 0 {name=p_inp lab=inp}
@@ -12,42 +12,42 @@ C {devices/ipin.sym} 2180 -240 0 1 {name=p_inn lab=inn}
 C {devices/opin.sym} 2620 -400 0 0 {name=p_out lab=out}
 C {devices/ipin.sym} 160 -540 0 0 {name=p_ibias lab=ibias}
 C {devices/ipin.sym} 140 320 0 0 {name=p_pd lab=pd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=M1 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 1 {name=M2 W=80 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1930 -130 0 0 {name=M3 W=104 L=1 nf=13 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -720 0 1 {name=M4 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -720 0 0 {name=M5 W=440 L=1 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 1 {name=M6 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=M7 W=260 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -480 0 1 {name=M6P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M7P W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 1 {name=M8P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -320 0 0 {name=M9P W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 1 {name=M8 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -200 0 0 {name=M9 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -80 0 1 {name=M10 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -80 0 0 {name=M11 W=150 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MB1 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -80 0 0 {name=MB2 W=16 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -720 0 0 {name=MB3 W=55.04 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -600 0 0 {name=MB4 W=54.8 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -80 0 0 {name=MB5 W=8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -720 0 0 {name=MB6 W=4.59 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -600 0 0 {name=MB7 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -720 0 0 {name=MB8 W=27.52 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -600 0 0 {name=MB9 W=27.4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -200 0 0 {name=MB10 W=15.81 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -80 0 0 {name=MB11 W=2.63 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -720 0 0 {name=MB12 W=13.76 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -600 0 0 {name=MB13 W=13.7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -200 0 0 {name=MB14 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -80 0 0 {name=MB15 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -80 0 0 {name=MB16 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -600 0 0 {name=MB17 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -720 0 0 {name=MB18 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 260 0 0 {name=MPD1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=M1 W=82.88 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 1 {name=M2 W=82.88 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1930 -130 0 0 {name=M3 W=107.12 L=1 nf=13 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -720 0 1 {name=M4 W=533.5 L=1 nf=22 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -720 0 0 {name=M5 W=533.5 L=1 nf=22 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 1 {name=M6 W=533.5 L=1 nf=22 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=M7 W=533.5 L=1 nf=22 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -480 0 1 {name=M6P W=111.42 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M7P W=111.42 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 1 {name=M8P W=50.4 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -320 0 0 {name=M9P W=50.4 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 1 {name=M8 W=320.6 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -200 0 0 {name=M9 W=320.6 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -80 0 1 {name=M10 W=320.6 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -80 0 0 {name=M11 W=320.6 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MB1 W=8.24 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -80 0 0 {name=MB2 W=16.48 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -720 0 0 {name=MB3 W=66.72 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -600 0 0 {name=MB4 W=112.45 L=1 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -80 0 0 {name=MB5 W=8.24 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -720 0 0 {name=MB6 W=5.7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -600 0 0 {name=MB7 W=56.22 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -720 0 0 {name=MB8 W=33.36 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -600 0 0 {name=MB9 W=56.22 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -200 0 0 {name=MB10 W=33.78 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 740 -80 0 0 {name=MB11 W=3.04 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -720 0 0 {name=MB12 W=16.68 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -600 0 0 {name=MB13 W=28.1 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -200 0 0 {name=MB14 W=1.71 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -80 0 0 {name=MB15 W=1.71 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -80 0 0 {name=MB16 W=8.24 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -600 0 0 {name=MB17 W=2.27 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -720 0 0 {name=MB18 W=2.27 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 260 0 0 {name=MPD1 W=2.32 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 380 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -440 0 0 {name=MPD3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -440 0 0 {name=MPD3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 420 0 0 {name=MPD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 420 0 0 {name=MPD5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 420 0 0 {name=MPD6 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

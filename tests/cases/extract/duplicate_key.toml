@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+temp = 125

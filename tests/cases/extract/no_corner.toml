@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "sky130"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 66

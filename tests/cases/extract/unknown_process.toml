@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt"
+process = "nokit"
+temp = 27

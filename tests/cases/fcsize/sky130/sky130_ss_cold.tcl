@@ -1,0 +1,52 @@
+# square-law constants of the sky130 5 V devices at corner ss_cold (process ss, -40 C)
+# W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
+# written by fcsize extract
+set kp_n              0.000127066
+set vt_n              0.87927
+set lambda_n          0.0264745
+set kp_p              4.75882e-05
+set vt_p              1.13937
+set lambda_p          0.0483463
+set vt_n_sb_0.5       1.05297
+set vt_n_sb_1         1.19223
+set vt_n_sb_1.5       1.31094
+set vt_n_sb_2         1.41562
+set vt_n_sb_2.5       1.50992
+set vt_n_sb_3         1.59613
+set vt_p_sb_0.5       1.2881
+set vt_p_sb_1         1.41377
+set vt_p_sb_1.5       1.52487
+set vt_p_sb_2         1.62571
+set vt_p_sb_2.5       1.71879
+set vt_p_sb_3         1.80576
+set lambda_n_vds_0.1  3.36782
+set lambda_n_vds_0.15 1.20608
+set lambda_n_vds_0.2  0.586018
+set lambda_n_vds_0.25 0.355645
+set lambda_n_vds_0.3  0.248621
+set lambda_n_vds_0.4  0.154005
+set lambda_n_vds_0.5  0.112704
+set lambda_n_vds_0.6  0.0899488
+set lambda_n_vds_0.8  0.0656901
+set lambda_n_vds_1    0.052932
+set lambda_n_vds_1.5  0.0375846
+set lambda_n_vds_2    0.0305091
+set lambda_n_vds_2.5  0.0267211
+set lambda_n_vds_3    0.0264745
+set lambda_n_vds_4    0.0566777
+set lambda_p_vds_0.1  3.12601
+set lambda_p_vds_0.15 0.917355
+set lambda_p_vds_0.2  0.494449
+set lambda_p_vds_0.25 0.359658
+set lambda_p_vds_0.3  0.292409
+set lambda_p_vds_0.4  0.220197
+set lambda_p_vds_0.5  0.179781
+set lambda_p_vds_0.6  0.153335
+set lambda_p_vds_0.8  0.120499
+set lambda_p_vds_1    0.100838
+set lambda_p_vds_1.5  0.0746227
+set lambda_p_vds_2    0.0614871
+set lambda_p_vds_2.5  0.0535756
+set lambda_p_vds_3    0.0483463
+set lambda_p_vds_4    0.0450977

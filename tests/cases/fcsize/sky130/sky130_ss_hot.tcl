@@ -1,0 +1,52 @@
+# square-law constants of the sky130 5 V devices at corner ss_hot (process ss, 125 C)
+# W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
+# written by fcsize extract
+set kp_n              4.88036e-05
+set vt_n              0.639363
+set lambda_n          0.0221295
+set kp_p              2.35058e-05
+set vt_p              0.813608
+set lambda_p          0.0409006
+set vt_n_sb_0.5       0.822256
+set vt_n_sb_1         0.968983
+set vt_n_sb_1.5       1.09443
+set vt_n_sb_2         1.20544
+set vt_n_sb_2.5       1.30581
+set vt_n_sb_3         1.39794
+set vt_p_sb_0.5       0.962502
+set vt_p_sb_1         1.09018
+set vt_p_sb_1.5       1.20418
+set vt_p_sb_2         1.30844
+set vt_p_sb_2.5       1.4053
+set vt_p_sb_3         1.49629
+set lambda_n_vds_0.1  5.25729
+set lambda_n_vds_0.15 2.04653
+set lambda_n_vds_0.2  0.897142
+set lambda_n_vds_0.25 0.474523
+set lambda_n_vds_0.3  0.298369
+set lambda_n_vds_0.4  0.164296
+set lambda_n_vds_0.5  0.114013
+set lambda_n_vds_0.6  0.0884588
+set lambda_n_vds_0.8  0.0626148
+set lambda_n_vds_1    0.0494464
+set lambda_n_vds_1.5  0.0338321
+set lambda_n_vds_2    0.0266796
+set lambda_n_vds_2.5  0.0227879
+set lambda_n_vds_3    0.0221295
+set lambda_n_vds_4    0.0492915
+set lambda_p_vds_0.1  5.55036
+set lambda_p_vds_0.15 1.91756
+set lambda_p_vds_0.2  0.720535
+set lambda_p_vds_0.25 0.408304
+set lambda_p_vds_0.3  0.301532
+set lambda_p_vds_0.4  0.214955
+set lambda_p_vds_0.5  0.172702
+set lambda_p_vds_0.6  0.145941
+set lambda_p_vds_0.8  0.11303
+set lambda_p_vds_1    0.0933473
+set lambda_p_vds_1.5  0.0670814
+set lambda_p_vds_2    0.0539457
+set lambda_p_vds_2.5  0.046076
+set lambda_p_vds_3    0.0409006
+set lambda_p_vds_4    0.0373479

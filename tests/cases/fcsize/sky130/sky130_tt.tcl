@@ -1,0 +1,52 @@
+# square-law constants of the sky130 5 V devices at corner tt (process tt, 27 C)
+# W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
+# written by fcsize extract
+set kp_n              8.24503e-05
+set vt_n              0.748484
+set lambda_n          0.0251178
+set kp_p              3.54731e-05
+set vt_p              0.96237
+set lambda_p          0.0455901
+set vt_n_sb_0.5       0.9255
+set vt_n_sb_1         1.06747
+set vt_n_sb_1.5       1.18866
+set vt_n_sb_2         1.29569
+set vt_n_sb_2.5       1.39226
+set vt_n_sb_3         1.48071
+set vt_p_sb_0.5       1.11067
+set vt_p_sb_1         1.23679
+set vt_p_sb_1.5       1.34878
+set vt_p_sb_2         1.45077
+set vt_p_sb_2.5       1.5452
+set vt_p_sb_3         1.63363
+set lambda_n_vds_0.1  4.14975
+set lambda_n_vds_0.15 1.49564
+set lambda_n_vds_0.2  0.687177
+set lambda_n_vds_0.25 0.395866
+set lambda_n_vds_0.3  0.267149
+set lambda_n_vds_0.4  0.159513
+set lambda_n_vds_0.5  0.114841
+set lambda_n_vds_0.6  0.0908397
+set lambda_n_vds_0.8  0.0656504
+set lambda_n_vds_1    0.0525199
+set lambda_n_vds_1.5  0.0367786
+set lambda_n_vds_2    0.0295297
+set lambda_n_vds_2.5  0.0256107
+set lambda_n_vds_3    0.0251178
+set lambda_n_vds_4    0.0539186
+set lambda_p_vds_0.1  4.18969
+set lambda_p_vds_0.15 1.20711
+set lambda_p_vds_0.2  0.549704
+set lambda_p_vds_0.25 0.372478
+set lambda_p_vds_0.3  0.295734
+set lambda_p_vds_0.4  0.219826
+set lambda_p_vds_0.5  0.178757
+set lambda_p_vds_0.6  0.152038
+set lambda_p_vds_0.8  0.118842
+set lambda_p_vds_1    0.0989122
+set lambda_p_vds_1.5  0.0722741
+set lambda_p_vds_2    0.058921
+set lambda_p_vds_2.5  0.0508948
+set lambda_p_vds_3    0.0455901
+set lambda_p_vds_4    0.0415213

@@ -9,20 +9,21 @@ make
 make test
 ```
 
-`make` netlists every design and bench from its xschem schematic, generates every layout, and redraws and re-sizes every schematic into build/drawing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
+`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
 
 fcsize is run on its own:
 
 ```
 bin/fcsize example
-bin/fcsize size specs/fcamp.spec --process textbook
+bin/fcsize size specs/fcamp.spec --process sky130 --schematic design/fcamp/fcamp.sch
+bin/fcsize verify specs/fcamp.spec --process sky130 --schematic design/fcamp/fcamp.sch
 ```
 
-The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-3. The second sizes fcamp's specification with that document's square-law constants, since constants from the kit's models are not extracted yet, so its sizes are not those of fcamp's schematic. doc/fcsize.rst describes the specification keys, the output and the errors.
+The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-3. The second sizes fcamp from its specification with the constants extracted from the kit's models (running `bin/fcsize extract` first where they are missing) and writes every W, L and nf into the schematic. The third simulates the sized schematic at tt and sets fcsize's hand figures beside the simulated ones. doc/fcsize.rst describes the specification keys, the extraction, the output and the errors.
 
 ## Tools
 
-The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
@@ -31,8 +32,8 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | fcsize/ | the fcsize Tcl package |
 | bin/ | the fcsize command |
 | specs/ | op-amp specifications |
-| process/ | square-law constants |
-| design/NAME/ | schematic, symbol, drawing script and sizing script of each block |
+| process/ | square-law constants of the reference |
+| design/NAME/ | schematic, symbol and drawing script of each block |
 | benches/ | testbench schematics |
 | layout/ | Magic Tcl layout generators |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -3,7 +3,7 @@ Sizing of fcamp
 
 Every size of fcamp comes from ``specs/fcamp.spec`` through fcsize in its sky130 mode (doc/fcsize.rst). fcsize runs the nine steps of the reference (Design Approach for the Folded-Cascode Op Amp) on square-law constants extracted from the kit's models, sizes the bias network, the protection cascodes and the power-down switches from the same currents, and writes W, L and nf into the schematic. ``make sizing`` draws the schematic into ``build/sizing/fcamp.sch`` and sizes it there, and the [[rebuilt]] entry of ``signoff/fcamp.toml`` holds the committed ``design/fcamp/fcamp.sch`` equal to it. The netlist and the layout are built from the committed schematic, so a fault planted in it reaches both. fcsize's report is written to ``build/sizing/fcamp.txt``.
 
-Unless another run is named, the figures below come from the working tree of the commit that re-sized fcamp with fcsize (its parent is 51f2606).
+Unless another run is named, the figures below come from runs on commit 67578c4, the first sized by fcsize.
 
 Schematic
 ---------

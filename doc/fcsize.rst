@@ -232,7 +232,7 @@ constant                     meaning
 ``lambda_n_vds_X``           gds/ID at VDS = X for X of 0.1 V to 4 V (15 points)
 ===========================  =================================================================
 
-A failed ngspice run, an error line in its output or a garbled ``sweeps.txt`` stops fcsize with the deck's path in the message, and no constants file is written. At tt the fit gives 82.5 uA/V2 and 0.748 V for the NMOS and 35.5 uA/V2 and 0.962 V for the PMOS (``make process`` on the commit that added this text).
+A failed ngspice run, an error line in its output or a garbled ``sweeps.txt`` stops fcsize with the deck's path in the message, and no constants file is written. At tt the fit gives 82.5 uA/V2 and 0.748 V for the NMOS and 35.5 uA/V2 and 0.962 V for the PMOS (``make process`` on commit 67578c4).
 
 Verification
 ------------

@@ -164,12 +164,9 @@ proc fcsize::parse_process {text source} {
     return $process
 }
 
-# a name under process/, sky130 for the extracted tt constants, or a path
+# a name under process/, or a path
 proc fcsize::read_process {name} {
     variable home
-    if {$name eq "sky130"} {
-        return [dict get [read_sky130 {} tt] tt]
-    }
     set path $name
     if {[file tail $name] eq $name && [file extension $name] eq ""} {
         set path [file join [file dirname $home] process $name.tcl]

@@ -31,6 +31,22 @@ proc fcsize::usage_error {message} {
     return -code error -errorcode {FCSIZE USAGE} $message
 }
 
+# SPEC first, then options; returns the path and the option values
+proc fcsize::spec_command {command arguments options} {
+    variable usage
+    set arguments [lassign $arguments spec_path]
+    if {$spec_path eq "" || [string match -* $spec_path]} {
+        usage_error "fcsize $command needs a specification file first\n$usage"
+    }
+    if {[catch {cmdline::getoptions arguments $options "$command SPEC"} values]} {
+        usage_error $values
+    }
+    if {[llength $arguments]} {
+        usage_error "fcsize $command: unexpected [lindex $arguments 0]\n$usage"
+    }
+    list $spec_path $values
+}
+
 proc fcsize::run {arguments} {
     variable usage
     variable example_digits
@@ -43,20 +59,11 @@ proc fcsize::run {arguments} {
             puts [report [example] $example_digits]
         }
         size {
-            set arguments [lassign $arguments spec_path]
-            if {$spec_path eq "" || [string match -* $spec_path]} {
-                usage_error "fcsize size needs a specification file first\n$usage"
-            }
-            set options {{process.arg "" "constants: sky130, a name under process/ or a file"}
-                         {out.arg "" "file for the sizes"}
-                         {schematic.arg "" "xschem schematic whose W, L and nf are written"}
-                         {constants.arg "" "folder of the extracted constants (build/process)"}}
-            if {[catch {cmdline::getoptions arguments $options "size SPEC"} values]} {
-                usage_error $values
-            }
-            if {[llength $arguments]} {
-                usage_error "fcsize size: unexpected [lindex $arguments 0]\n$usage"
-            }
+            lassign [spec_command size $arguments {
+                {process.arg "" "constants: sky130, a name under process/ or a file"}
+                {out.arg "" "file for the sizes"}
+                {schematic.arg "" "xschem schematic whose W, L and nf are written"}
+                {constants.arg "" "folder of the extracted constants (build/process)"}}] spec_path values
             if {[dict get $values process] eq ""} {
                 usage_error "fcsize size needs --process\n$usage"
             }

@@ -460,20 +460,11 @@ proc fcsize::verify::command {arguments} {
     variable tolerances
     variable input_device
     set usage $fcsize::usage
-    set arguments [lassign $arguments spec_path]
-    if {$spec_path eq "" || [string match -* $spec_path]} {
-        usage_error "fcsize verify needs a specification file first\n$usage"
-    }
-    set options {{process.arg "" "constants: sky130"}
-                 {schematic.arg "" "the sized schematic"}
-                 {constants.arg "" "folder of the extracted constants (build/process)"}
-                 {folder.arg "" "run folder, build/verify by default"}}
-    if {[catch {cmdline::getoptions arguments $options "verify SPEC"} values]} {
-        usage_error $values
-    }
-    if {[llength $arguments]} {
-        usage_error "fcsize verify: unexpected [lindex $arguments 0]\n$usage"
-    }
+    lassign [spec_command verify $arguments {
+        {process.arg "" "constants: sky130"}
+        {schematic.arg "" "the sized schematic"}
+        {constants.arg "" "folder of the extracted constants (build/process)"}
+        {folder.arg "" "run folder, build/verify by default"}}] spec_path values
     foreach option {process schematic} {
         if {[dict get $values $option] eq ""} {
             usage_error "fcsize verify needs --$option\n$usage"
@@ -493,19 +484,7 @@ proc fcsize::verify::command {arguments} {
     if {![dict exists $hand conditions]} {
         fail "hand figures carry no conditions"
     }
-    set conditions [dict get $hand conditions]
-    if {[dict exists $conditions devices] && $input_device ni [dict get $conditions devices]} {
-        dict lappend conditions devices $input_device
-    }
-    if {[dict exists $conditions nodes] && [dict exists $hand nodes]} {
-        foreach node [dict keys [dict get $hand nodes]] {
-            if {$node ni [dict get $conditions nodes]} {
-                dict lappend conditions nodes $node
-            }
-        }
-    }
-
-    set simulated [simulate [dict get $values schematic] $conditions $folder]
+    set simulated [simulate [dict get $values schematic] [dict get $hand conditions] $folder]
     dict set simulated gm1 [dict get $simulated gm $input_device]
     set rows [compare $hand $simulated $tolerances]
     puts [table $rows]

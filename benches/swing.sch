@@ -93,18 +93,32 @@ C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".o
 op
 let common = v(inp)
 set common = \\"$&common\\"
+let supply = floor(v(vdd) * 1000 + 0.5)
+set supply_mv = \\"$&supply\\"
+let middle = 100 * floor(supply / 200 + 0.5)
+set middle_mv = \\"$&middle\\"
 set floor_db = 40
 
-* each side runs from the middle outwards, in 100 mV steps to 0.5 V (4.5 V), then 10 mV to 0.2 V (4.8 V)
+* each side walks out from the 100 mV point nearest vdd/2, in 100 mV steps to 0.5 V (vdd - 0.5 V), then 10 mV to 0.2 V (vdd - 0.2 V)
 foreach side -1 1
-  let edge = 2500 + $side * 2000
-  set edge_mv = \\"$&edge\\"
-  let last = 2500 + $side * 2300
-  set last_mv = \\"$&last\\"
-  set target_mv = 2500
+  if $side < 0
+    set levels = ( 1500 1000 500 )
+    set names = ( gain_1v5_db gain_1v0_db gain_lo_db )
+    set last_mv = 200
+  else
+    let inner = $supply_mv - 1500
+    let center = $supply_mv - 1000
+    let outer = $supply_mv - 500
+    set levels = ( $&inner $&center $&outer )
+    set names = ( gain_vdd_1v5_db gain_vdd_1v0_db gain_hi_db )
+    let last = $supply_mv - 200
+    set last_mv = \\"$&last\\"
+  end
+  set edge_mv = $levels[3]
+  set target_mv = $middle_mv
   set first = 1
   set crossed = 0
-  set reached = 0
+  set passed = 0
 
   while ($target_mv - $last_mv) * $side <= 0
     let shift = $target_mv / 1000 - $common
@@ -133,15 +147,19 @@ foreach side -1 1
           set vout_max = \\"$&end_v\\"
         end
       end
-      let past = ($out_dc - $edge_mv / 1000) * $side
-      if $reached < 1 & past >= 0
-        let level = $edge_mv / 1000
-        let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
-        set reached = 1
-        if $side < 0
-          set gain_lo_db = \\"$&level_gain\\"
-        else
-          set gain_hi_db = \\"$&level_gain\\"
+
+      * levels passed on this step, nearest first
+      foreach index 1 2 3
+        if $index > $passed
+          let level = $levels[$index] / 1000
+          if ($out_dc - level) * $side >= 0
+            set passed = $index
+            * no figure for a level at or behind the first point, which has nothing before it to interpolate from
+            if ($prev_out - level) * $side < 0
+              let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
+              set $names[$index] = \\"$&level_gain\\"
+            end
+          end
         end
       end
     end
@@ -149,12 +167,11 @@ foreach side -1 1
     set first = 0
     set prev_out = \\"$out_dc\\"
     set prev_gain = \\"$gain\\"
-    if $crossed > 0 & $reached > 0
+    if $crossed > 0 & $passed > 2
       break
     end
-    let beyond = ($target_mv - $edge_mv) * $side
     let step = 100
-    if beyond >= 0
+    if ($target_mv + $side * 100 - $edge_mv) * $side > 0
       let step = 10
     end
     let next = $target_mv + $side * step
@@ -180,9 +197,42 @@ if $middle_ok > 0
 else
   echo no swing range: open-loop gain at $common V is below $floor_db dB or the amplifier inverts
 end
-let gain_lo_db = $gain_lo_db
-let gain_hi_db = $gain_hi_db
-print gain_lo_db
-print gain_hi_db
+
+* a level the output never reached prints nothing and fails its row
+if $?gain_lo_db
+  let gain_lo_db = $gain_lo_db
+  print gain_lo_db
+end
+if $?gain_hi_db
+  let gain_hi_db = $gain_hi_db
+  print gain_hi_db
+end
+if $?gain_1v0_db
+  let gain_1v0_db = $gain_1v0_db
+  print gain_1v0_db
+end
+if $?gain_1v5_db
+  let gain_1v5_db = $gain_1v5_db
+  print gain_1v5_db
+end
+if $?gain_vdd_1v5_db
+  let gain_vdd_1v5_db = $gain_vdd_1v5_db
+  print gain_vdd_1v5_db
+end
+if $?gain_vdd_1v0_db
+  let gain_vdd_1v0_db = $gain_vdd_1v0_db
+  print gain_vdd_1v0_db
+end
+
+* least of the four inner levels
+if $?gain_1v0_db & $?gain_1v5_db & $?gain_vdd_1v5_db & $?gain_vdd_1v0_db
+  let gain_out_db = $gain_1v0_db
+  foreach inner_gain $gain_1v5_db $gain_vdd_1v5_db $gain_vdd_1v0_db
+    if $inner_gain < gain_out_db
+      let gain_out_db = $inner_gain
+    end
+  end
+  print gain_out_db
+end
 .endc
 "}

@@ -34,8 +34,8 @@ proc bench_body {bench} {
     return [join $body \n]
 }
 
-# runs one bench on a model from tests/cases, with -param {name value ...} for more
-# .params and -edit {from to ...} as a string map on the deck
+# runs one bench on a model from tests/cases, with -param {name value ...} for .params
+# (a name of the header replaces its line) and -edit {from to ...} as a string map on the deck
 proc bench_run {name bench model args} {
     global bench_root bench_header
     set params {}
@@ -48,8 +48,15 @@ proc bench_run {name bench model args} {
         }
     }
 
-    set deck [list "* $name: $bench bench on $model" $bench_header]
-    foreach {param value} $params {
+    set deck [list "* $name: $bench bench on $model"]
+    foreach line [split $bench_header \n] {
+        if {[regexp {^\.param (\w+)=} $line -> param] && [dict exists $params $param]} {
+            set line ".param $param=[dict get $params $param]"
+            dict unset params $param
+        }
+        lappend deck $line
+    }
+    dict for {param value} $params {
         lappend deck ".param $param=$value"
     }
     lappend deck ".include [file join $bench_root tests cases $model]"

@@ -104,7 +104,7 @@ M6 to M11 are sized for the whole of I4, which they carry while the amplifier sl
 Sky130 mode
 -----------
 
-``--process sky130`` sizes fcamp as it is drawn. The nine steps run on the constants extracted at tt, with four changes that the kit's devices and fcamp's bias network need. Step 1 rounds I3 up to a whole number of ibias units, because M3 is that many copies of the bias diode MB1. Step 6 takes the ss_cold constants (ss, -40 C), where VT1 is highest, and reads VT1 from the extracted VT(VSB) table at the source-to-bulk voltage that the step implies, found by iteration. It then sizes M3 for the headroom left once ``tail_margin`` is kept above its VDS(sat). Step 8 works out the operating point at tt, with the output and the input common mode at vcm, halfway between ``vin_min`` and ``vin_max``. It takes the gain with both cascodes of each side (M7 and M7P over M5 and M2, M9 and M9P over M11). Each gds is gds/ID from the table at the device's own VDS times its current, gm follows the square law, and gmb is eta gm with eta the slope of the VT(VSB) table. k is R down / R up, which is the reference's k for a stack of cascodes. Step 9 counts the reference branches and ibias in the supply current.
+``--process sky130`` sizes fcamp as it is drawn. The nine steps run on the constants extracted at tt, with four changes that the kit's devices and fcamp's bias network need. Step 1 rounds I3 up to a whole number of ibias units, because M3 is that many copies of the bias diode MB1. Step 6 takes the ss_cold constants (ss, -40 C), where VT1 is highest, and reads VT1 from the extracted VT(VSB) table at the source-to-bulk voltage that the step implies, found by iteration. It then sizes M3 for the headroom left once ``tail_margin`` is kept above its VDS(sat). Step 8 works out the operating point at tt, with the output and the input common mode at vcm, halfway between ``vin_min`` and ``vin_max``. It takes the gain with both cascodes of each side (M7 and M7P over M5 and M2, M9 and M9P over M11). Each gds is gds/ID times the device's current, read from the table of the device's channel length at its own VDS, gm follows the square law, and gmb is eta gm with eta the slope of the VT(VSB) table. k is R down / R up, which is the reference's k for a stack of cascodes. Tables are extracted at L = 1 um and 2 um, so M2, M5, M7, M7P, M9, M9P and M11 must be drawn at one of these lengths. A length is matched to a table within one part in a million, and any other length stops the sizing. Step 9 counts the reference branches and ibias in the supply current.
 
 The mode needs these keys in the specification besides those of the first table.
 
@@ -197,7 +197,7 @@ fcsize prints a message that starts with ``fcsize:`` on standard error, prints n
 - a result is not finite;
 - Avd is below ``gain_min`` (step 8) or Pdiss above ``pdiss_max`` (step 9);
 - the ``--out`` file cannot be written;
-- in the sky130 mode, a sky130 key is missing or not above zero, the ss_cold constants are missing, a VDS or VSB falls outside the extracted tables, a diode stack cannot reach its voltage, a protection cascode has 50 mV of overdrive or less, or a tail unit is wider than ``finger_w_max``;
+- in the sky130 mode, a sky130 key is missing or not above zero, the ss_cold constants are missing, a VDS or VSB falls outside the extracted tables, a device of step 8 has a length with no gds/ID table, a diode stack cannot reach its voltage, a protection cascode has 50 mV of overdrive or less, or a tail unit is wider than ``finger_w_max``;
 - the schematic writer refuses the schematic (see below), which is then left as it was.
 
 The message names the file and line, the key, or the step. A usage error (an unknown command or option, a missing SPEC or ``--process``) exits with status 2. For example, ``bin/fcsize size tests/cases/fcsize/step6_infeasible.spec --process textbook`` prints::
@@ -218,9 +218,9 @@ Schematic writer
 Extraction
 ----------
 
-``fcsize extract`` writes ``build/process/sky130_CORNER.tcl`` for every ``[[corner]]`` of the limits file (``signoff/fcamp.limits.toml`` unless ``--limits`` is given) and for ss_cold (ss, -40 C), which step 6 uses. ``--corner`` extracts one corner. Each corner runs one deck for each device type in its own folder under ``build/process/run/`` with ngspice in batch and one thread. The device is W = 10 um, L = 1 um. The deck sweeps the gate at VDS = 2.5 V for each VSB of 0 V to 3 V, then at each VDS of the table and 2 mV either side of it, and writes every sweep to ``sweeps.txt``.
+``fcsize extract`` writes ``build/process/sky130_CORNER.tcl`` for every ``[[corner]]`` of the limits file (``signoff/fcamp.limits.toml`` unless ``--limits`` is given) and for ss_cold (ss, -40 C), which step 6 uses. ``--corner`` extracts one corner. Each corner runs two decks for each device type, each deck in its own folder under ``build/process/run/`` with ngspice in batch and one thread, and all four at once. The full deck (``CORNER_nfet``, ``CORNER_pfet``) holds a device of W = 10 um and L = 1 um. It sweeps the gate at VDS = 2.5 V for each VSB of 0 V to 3 V, then at each VDS of the table and 2 mV either side of it, and writes every sweep to ``sweeps.txt``. The gds deck (``CORNER_nfet_l2``, ``CORNER_pfet_l2``) holds a device of W = 20 um and L = 2 um, the same W/L, and runs only the gds sweeps of the full deck.
 
-KP' and VT are a least-squares fit of the square root of the drain current against VGS over a window of current density, 0.42 uA to 1.67 uA per square for the NMOS and 0.18 uA to 0.72 uA for the PMOS. These are the densities at which the tt constants put the overdrive at 0.1 V and 0.2 V, which holds the design's saturation voltages (0.11 V to 0.14 V). A device of fcamp keeps its density over the corners because ibias and its size fix it, so the window is a density and not an overdrive. A window of overdrive slides to about a quarter of the density at 125 C and gives less than half the KP' there (22 uA/V2 against 49 uA/V2 for the NMOS at ss_hot). VT at each VSB comes from the same fit. gds/ID is the central difference of the terminal drain current, substrate current included, at the gate voltage that gives 0.94 uA per square (NMOS) or 0.41 uA (PMOS).
+KP' and VT are a least-squares fit of the square root of the drain current against VGS over a window of current density, 0.42 uA to 1.67 uA per square for the NMOS and 0.18 uA to 0.72 uA for the PMOS. These are the densities at which the tt constants put the overdrive at 0.1 V and 0.2 V, which holds the design's saturation voltages (0.11 V to 0.14 V). A device of fcamp keeps its density over the corners because ibias and its size fix it, so the window is a density and not an overdrive. A window of overdrive slides to about a quarter of the density at 125 C and gives less than half the KP' there (22 uA/V2 against 49 uA/V2 for the NMOS at ss_hot). VT at each VSB comes from the same fit. gds/ID is the central difference of the terminal drain current, substrate current included, at the gate voltage that gives 0.94 uA per square (NMOS) or 0.41 uA (PMOS). The full deck finds that gate voltage on its 2 mV sweep at VSB = 0, and the gds deck on its 10 mV sweep at VDS = 2.5 V. On the 1 um decks of every corner the two agree within 40 uV. At 2 um the PMOS gds/ID near the rail is about half that at 1 um (0.18 1/V against 0.37 1/V at VSD = 0.25 V, tt), and at 3 V it is about equal.
 
 ===========================  =================================================================
 constant                     meaning
@@ -229,10 +229,11 @@ constant                     meaning
 ``vt_n``, ``vt_p``           VT from the window fit at VSB = 0, the PMOS as a magnitude
 ``lambda_n``, ``lambda_p``   gds/ID at 3 V, in the textbook constants' place
 ``vt_n_sb_X``                VT at VSB = X for X of 0.5, 1, 1.5, 2, 2.5 and 3 V
-``lambda_n_vds_X``           gds/ID at VDS = X for X of 0.1 V to 4 V (15 points)
+``lambda_n_vds_X``           gds/ID at L = 1 um and VDS = X for X of 0.1 V to 4 V (15 points)
+``lambda_n_l2_vds_X``        gds/ID at L = 2 um and the same VDS points
 ===========================  =================================================================
 
-A failed ngspice run, an error line in its output or a garbled ``sweeps.txt`` stops fcsize with the deck's path in the message, and no constants file is written. At tt the fit gives 82.5 uA/V2 and 0.748 V for the NMOS and 35.5 uA/V2 and 0.962 V for the PMOS (``make process`` on commit 67578c4).
+The PMOS keys are the same with ``_p``. A failed ngspice run, an error line in its output or a garbled ``sweeps.txt`` of either deck stops fcsize with the deck's path in the message, and no constants file is written. At tt the fit gives 82.5 uA/V2 and 0.748 V for the NMOS and 35.5 uA/V2 and 0.962 V for the PMOS (``make process`` on commit 67578c4).
 
 Verification
 ------------
@@ -257,4 +258,4 @@ Tests
 
 ``tests/fcsize_example.test`` holds the seven figures of the example, its intermediates and the full-precision S3 and Avd. ``tests/fcsize_limits.test`` puts every headroom, the current ratio, the gain and the power limit just past and just inside their limits, tests every target against its limit, and runs step 7 with each of steps 3 and 7 giving the greater S4. ``tests/fcsize_input.test`` runs ``bin/fcsize`` on the faulty files under ``tests/cases/fcsize/`` and checks that ``--out`` is left alone by a failed run. The faults ``fcsize_example_unrounded`` and ``fcsize_step6_squared`` of ``signoff/fcamp.toml`` plant a missing rounding and an unchecked step-6 headroom, and the tests must catch each. ``tests/schematic.test`` runs the schematic writer on the small schematics under ``tests/cases/schematic/``, and the fault ``schematic_unsized_kept`` plants a writer that passes over an unsized device.
 
-``tests/fcsize_sky130.test`` sizes ``specs/fcamp.spec`` with the constants under ``tests/cases/fcsize/sky130/`` (tt, ss_cold and ss_hot as ``fcsize extract`` wrote them). It checks steps 1, 3, 5, 6 and 8 against the same relations worked from the constants file, puts the step-6 headroom, the protection cascodes' overdrive, the gain and the power just past and just inside their limits, and runs ``--schematic`` on a copy of the schematic twice (the second run changes nothing) and on a copy that lacks a device (left byte-identical). The fault ``fcsize_step6_no_body`` plants a step 6 that ignores body effect. ``tests/fcsize_extract.test`` fits the committed output of a tt nfet run (``tests/fixtures/extract/``), refuses the garbled copies and limits files under ``tests/cases/extract/``, recovers exact square-law data, runs ngspice once at tt, and compares gm and gds/ID with ngspice's own operating point. ``tests/fcsize_verify.test`` puts every tolerance just inside and just past its edge in both directions, parses a committed run (``tests/fixtures/verify/``) and garbled copies of it, and runs ``fcsize verify`` on fcamp.
+``tests/fcsize_sky130.test`` sizes ``specs/fcamp.spec`` with the constants under ``tests/cases/fcsize/sky130/`` (tt, ss_cold and ss_hot as ``fcsize extract`` wrote them). It checks steps 1, 3, 5, 6 and 8 against the same relations worked from the constants file, puts the step-6 headroom, the protection cascodes' overdrive, the gain and the power just past and just inside their limits, and runs ``--schematic`` on a copy of the schematic twice (the second run changes nothing) and on a copy that lacks a device (left byte-identical). It reads gds/ID from two tables set far apart, in both orders, refuses lengths with no table, and checks that the gain at ``l_source_p`` = 2 um moves with the ratio of the two tables. The fault ``fcsize_step6_no_body`` plants a step 6 that ignores body effect, and ``fcsize_lambda_one_length`` a gds/ID lookup that reads the 1 um table at every length. ``tests/fcsize_extract.test`` fits the committed output of a tt nfet run of the full deck and a tt pfet run of the gds deck (``tests/fixtures/extract/``), refuses the garbled copies and limits files under ``tests/cases/extract/``, recovers exact square-law data, runs ngspice once at tt, and compares gm and gds/ID with ngspice's own operating point. ``tests/fcsize_verify.test`` puts every tolerance just inside and just past its edge in both directions, parses a committed run (``tests/fixtures/verify/``) and garbled copies of it, and runs ``fcsize verify`` on fcamp.

@@ -4,6 +4,10 @@ namespace eval fcsize::extract {
     variable length 1e-6
     variable supply 5.0
 
+    # the gds deck repeats the gds sections on a longer device of the same W/L, so at
+    # the same density per square
+    variable long_length 2e-6
+
     # fit windows as drain current per square, ID / (W/L), in amperes: the densities at
     # which the tt constants put the overdrive at 0.1 V and 0.2 V, and gds/ID at 0.15 V.
     # ibias and the sizes hold each device at its density over the corners, so a window
@@ -40,6 +44,11 @@ namespace eval fcsize::extract {
     foreach type {n p} {
         foreach vds $vds_points {
             lappend keys lambda_${type}_vds_[format %g $vds]
+        }
+    }
+    foreach type {n p} {
+        foreach vds $vds_points {
+            lappend keys lambda_${type}_l[format %g [expr {$long_length * 1e6}]]_vds_[format %g $vds]
         }
     }
     unset type vsb vds
@@ -208,8 +217,9 @@ proc fcsize::extract::points {sweep} {
     expr {int(round(($stop - $start) / $step)) + 1}
 }
 
-# every gate sweep of a deck as {vsb vds sweep}, in the order run
-proc fcsize::extract::sections {} {
+# every gate sweep of a deck as {vsb vds sweep}, in the order run: the fit sections
+# and then the gds sections for the full deck, the gds sections alone for the gds deck
+proc fcsize::extract::sections {{kind full}} {
     variable vds_fit
     variable vsb_points
     variable vds_points
@@ -217,8 +227,12 @@ proc fcsize::extract::sections {} {
     variable gds_sweep
     variable vds_delta
     set sections {}
-    foreach vsb [concat 0 $vsb_points] {
-        lappend sections [list [format %g $vsb] [format %g $vds_fit] $fit_sweep]
+    if {$kind eq "full"} {
+        foreach vsb [concat 0 $vsb_points] {
+            lappend sections [list [format %g $vsb] [format %g $vds_fit] $fit_sweep]
+        }
+    } elseif {$kind ne "gds"} {
+        error "unknown deck kind $kind"
     }
     foreach vds $vds_points {
         foreach side {-1 0 1} {
@@ -231,10 +245,11 @@ proc fcsize::extract::sections {} {
 
 # sources stack from the bulk in the direction of conduction, so every swept
 # value is a magnitude for either type and -i(vd) is the drain current
-proc fcsize::extract::deck {corner device library} {
+proc fcsize::extract::deck {corner device library {kind full}} {
     variable models
     variable width
     variable length
+    variable long_length
     variable supply
     set name [dict get $corner name]
     set process [dict get $corner process]
@@ -242,8 +257,14 @@ proc fcsize::extract::deck {corner device library} {
     set model [dict get $models $device]
     set w [format %g [expr {$width * 1e6}]]
     set l [format %g [expr {$length * 1e6}]]
+    set title "* fcsize extract: $model at corner $name, $process, $temp C"
+    if {$kind eq "gds"} {
+        set w [format %g [expr {$long_length * $width / $length * 1e6}]]
+        set l [format %g [expr {$long_length * 1e6}]]
+        append title ", gds sections at L = $l um"
+    }
 
-    set lines [list "* fcsize extract: $model at corner $name, $process, $temp C"]
+    set lines [list $title]
     lappend lines ".lib $library $process" ".temp $temp" ".option num_threads=1" ""
     if {$device eq "nfet"} {
         lappend lines "xn d g s b $model w=$w l=$l nf=1" \
@@ -259,7 +280,7 @@ proc fcsize::extract::deck {corner device library} {
 
     lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
     set redirect >
-    foreach section [sections] {
+    foreach section [sections $kind] {
         lassign $section source drain sweep
         lappend lines "alter vs dc = $source" "alter vd dc = $drain" "dc vg $sweep" \
             "let vsb = $vsb" "let vds = $vds" "let id = -i(vd)" \
@@ -308,7 +329,7 @@ proc fcsize::extract::wait {channel} {
 }
 
 # the sweeps of a finished run, or a failure that names its deck
-proc fcsize::extract::result {folder status} {
+proc fcsize::extract::result {folder status {kind full}} {
     set deck [file join $folder deck.spice]
     set log [file join $folder run.log]
     set text {}
@@ -333,18 +354,18 @@ proc fcsize::extract::result {folder status} {
     if {![file isfile $output]} {
         fcsize::fail "$deck: ngspice wrote no sweeps.txt (log in $log)"
     }
-    parse_sweeps [fcsize::read_text $output] $deck
+    parse_sweeps [fcsize::read_text $output] $deck $kind
 }
 
 # ngspice output
 
 # every section of sweeps.txt as {vgs id}, each held to its bias, its point count
 # and its place on the gate sweep
-proc fcsize::extract::parse_sweeps {text deck} {
+proc fcsize::extract::parse_sweeps {text deck {kind full}} {
     set lines [split [string trimright $text \n] \n]
     set number 0
     set sweeps {}
-    foreach section [sections] {
+    foreach section [sections $kind] {
         lassign $section vsb vds sweep
         lassign $sweep start stop step
         set line [output_line $lines $number $deck]
@@ -538,14 +559,12 @@ proc fcsize::extract::interpolate {vgs_values id_values vgs what} {
 # every constant of one device type from the sweeps of its deck
 proc fcsize::extract::constants {sweeps type deck} {
     variable vsb_points
-    variable vds_points
     variable lambda_vds
-    variable vds_delta
-    set constants [dict create]
-
     variable lambda_density
     variable width
     variable length
+    set constants [dict create]
+
     lassign [lindex $sweeps 0] vgs_values id_values
     lassign [fit $vgs_values $id_values $type "$deck: VSB 0 V"] kp vt
     dict set constants kp_$type $kp
@@ -560,12 +579,39 @@ proc fcsize::extract::constants {sweeps type deck} {
         incr index
     }
 
-    # gds is the central difference of the terminal drain current over 2 vds_delta,
-    # so it holds the substrate current, at the gate voltage that gives the middle
-    # density at VDS = 2.5 V, interpolated on every gate sweep
+    # gds at the gate voltage that gives the middle density at VDS = 2.5 V
     lassign [lindex $sweeps 0] vgs_values id_values
     set vgs [gate_at $vgs_values $id_values \
         [expr {[dict get $lambda_density $type] * $width / $length}] "$deck: VSB 0 V"]
+    set table [gds_table [lrange $sweeps $index end] $vgs lambda_$type $deck]
+    dict set constants lambda_$type [dict get $table lambda_${type}_vds_[format %g $lambda_vds]]
+    dict merge $constants $table
+}
+
+# the gds/ID table of one device type from the sweeps of its gds deck. The gate
+# voltage comes from the middle sweep at VDS = 2.5 V, which on the 1 um decks of
+# every corner lands within 40 uV of the 2 mV fit sweep's
+proc fcsize::extract::long_constants {sweeps type deck} {
+    variable vds_points
+    variable vds_fit
+    variable lambda_density
+    variable width
+    variable length
+    variable long_length
+    set middle [expr {3 * [lsearch -exact $vds_points [format %g $vds_fit]] + 1}]
+    lassign [lindex $sweeps $middle] vgs_values id_values
+    set vgs [gate_at $vgs_values $id_values \
+        [expr {[dict get $lambda_density $type] * $width / $length}] "$deck: VDS $vds_fit V"]
+    gds_table $sweeps $vgs lambda_${type}_l[format %g [expr {$long_length * 1e6}]] $deck
+}
+
+# gds is the central difference of the terminal drain current over 2 vds_delta,
+# so it holds the substrate current, interpolated on every gate sweep at vgs
+proc fcsize::extract::gds_table {sweeps vgs prefix deck} {
+    variable vds_points
+    variable vds_delta
+    set table [dict create]
+    set index 0
     foreach vds $vds_points {
         set currents {}
         foreach side {-1 0 1} {
@@ -578,12 +624,9 @@ proc fcsize::extract::constants {sweeps type deck} {
         if {![fcsize::finite $lambda] || $lambda <= 0} {
             fcsize::fail "$deck: VDS $vds V: gds/ID of [format %g $lambda] /V is not above zero"
         }
-        dict set constants lambda_${type}_vds_[format %g $vds] $lambda
-        if {$vds == $lambda_vds} {
-            dict set constants lambda_$type $lambda
-        }
+        dict set table ${prefix}_vds_[format %g $vds] $lambda
     }
-    return $constants
+    return $table
 }
 
 # process file
@@ -593,6 +636,7 @@ proc fcsize::extract::write_constants {path corner constants} {
     variable window
     variable width
     variable length
+    variable long_length
     variable lambda_vds
     set lines [list \
         "# square-law constants of the sky130 5 V devices at corner [dict get $corner name]\
@@ -600,6 +644,9 @@ proc fcsize::extract::write_constants {path corner constants} {
         [format "# W = %g um and L = %g um, fitted over %g to %g uA per square (nmos) and %g to %g (pmos)" \
             [expr {$width * 1e6}] [expr {$length * 1e6}] \
             {*}[lmap value [concat [dict get $window n] [dict get $window p]] {expr {$value * 1e6}}]] \
+        [format "# lambda_n_l%g_vds_X and lambda_p_l%g_vds_X from W = %g um and L = %g um at the same densities" \
+            {*}[lmap value [list $long_length $long_length [expr {$long_length * $width / $length}] $long_length] \
+                {expr {$value * 1e6}}]] \
         "# SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at $lambda_vds V" \
         "# written by fcsize extract"]
     foreach key $keys {
@@ -612,26 +659,35 @@ proc fcsize::extract::write_constants {path corner constants} {
     fcsize::replace_file $path [join $lines \n]\n
 }
 
-# both device types of a corner run side by side, each in its own folder
+# the full and the gds deck of both device types run side by side, each in its own folder
 proc fcsize::extract::extract_corner {corner library folder} {
+    variable long_length
     set name [dict get $corner name]
+    set suffix _l[format %g [expr {$long_length * 1e6}]]
     set runs {}
     foreach device {nfet pfet} {
-        set run [file join $folder run ${name}_$device]
-        prepare $run [deck $corner $device $library]
-        lappend runs $device $run
+        foreach {kind tail} [list full {} gds $suffix] {
+            set run [file join $folder run ${name}_$device$tail]
+            prepare $run [deck $corner $device $library $kind]
+            lappend runs [list $device $kind $run]
+        }
     }
     set channels {}
-    foreach {device run} $runs {
-        lappend channels [start $run]
+    foreach run $runs {
+        lappend channels [start [lindex $run 2]]
     }
     set statuses [lmap channel $channels {wait $channel}]
     set constants [dict create]
-    foreach {device run} $runs status $statuses {
-        set sweeps [result $run $status]
+    foreach run $runs status $statuses {
+        lassign $run device kind run_folder
+        set sweeps [result $run_folder $status $kind]
         set type [string index $device 0]
-        set constants [dict merge $constants \
-            [constants $sweeps $type [file join $run deck.spice]]]
+        set deck [file join $run_folder deck.spice]
+        if {$kind eq "full"} {
+            set constants [dict merge $constants [constants $sweeps $type $deck]]
+        } else {
+            set constants [dict merge $constants [long_constants $sweeps $type $deck]]
+        }
     }
     set path [file join $folder sky130_$name.tcl]
     write_constants $path $corner $constants

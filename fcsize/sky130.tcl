@@ -2,6 +2,9 @@ namespace eval fcsize {
     variable vsb_points {0.5 1 1.5 2 2.5 3}
     variable vds_points {0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1 1.5 2 2.5 3 4}
 
+    # channel lengths with an extracted gds/ID table, each with the infix of its keys
+    variable lambda_lengths {1e-6 {} 2e-6 l2_}
+
     # specification keys of the SKY130 mode, with their units
     variable sky130_spec_keys {
         ibias           A
@@ -33,13 +36,18 @@ proc fcsize::sky130_process_keys {} {
     variable process_keys
     variable vsb_points
     variable vds_points
+    variable lambda_lengths
     set keys $process_keys
     foreach type {n p} {
         foreach vsb $vsb_points {
             lappend keys vt_${type}_sb_$vsb
         }
-        foreach vds $vds_points {
-            lappend keys lambda_${type}_vds_$vds
+    }
+    foreach {length infix} $lambda_lengths {
+        foreach type {n p} {
+            foreach vds $vds_points {
+                lappend keys lambda_${type}_${infix}vds_$vds
+            }
         }
     }
     return $keys
@@ -90,14 +98,22 @@ proc fcsize::eta_at {process type vsb what} {
     lindex [lookup $points $values $vsb "$what: VSB"] 1
 }
 
-# gds/ID at the device's own drain-source voltage
-proc fcsize::lambda_at {process type vds what} {
+# gds/ID at the device's own length and drain-source voltage
+proc fcsize::lambda_at {process type length vds what} {
     variable vds_points
-    set values {}
-    foreach vds_point $vds_points {
-        lappend values [dict get $process lambda_${type}_vds_$vds_point]
+    variable lambda_lengths
+    foreach {table infix} $lambda_lengths {
+        if {abs($length - $table) <= 1e-6 * $table} {
+            set values {}
+            foreach vds_point $vds_points {
+                lappend values [dict get $process lambda_${type}_${infix}vds_$vds_point]
+            }
+            return [lindex [lookup $vds_points $values $vds "$what: VDS"] 0]
+        }
     }
-    lindex [lookup $vds_points $values $vds "$what: VDS"] 0
+    set tables [lmap {table infix} $lambda_lengths {format "%g um" [expr {$table * 1e6}]}]
+    fail [format "%s: no gds/ID table at L = %.4g um, only at %s" $what [expr {$length * 1e6}] \
+        [join $tables { and }]]
 }
 
 # gate-source voltage magnitude of a device whose source sits vsb from its bulk
@@ -379,7 +395,7 @@ proc fcsize::cascode {process device vds vsb below what} {
     set current [dict get $device i]
     set gm [expr {2.0 * $current / [overdrive $process $device]}]
     set gm [expr {$gm * (1.0 + [eta_at $process $type $vsb $what])}]
-    set ro [expr {1.0 / ([lambda_at $process $type $vds $what] * $current)}]
+    set ro [expr {1.0 / ([lambda_at $process $type [dict get $device l] $vds $what] * $current)}]
     list [expr {$below + $ro + $gm * $ro * $below}] $gm $ro
 }
 
@@ -396,14 +412,15 @@ proc fcsize::sky130_step8 {spec process devices nodes vcm} {
     # up: M5 and M2 at the folding node, then M7 and M7P
     set vsd5 [expr {$vdd - $fr}]
     set vds2 [expr {$fr - $tail}]
-    set gds5 [expr {[lambda_at $process p $vsd5 M5] * [dict get $devices M5 i]}]
-    set gds2 [expr {[lambda_at $process n $vds2 M2] * [dict get $devices M2 i]}]
+    set gds5 [expr {[lambda_at $process p [dict get $devices M5 l] $vsd5 M5] * [dict get $devices M5 i]}]
+    set gds2 [expr {[lambda_at $process n [dict get $devices M2 l] $vds2 M2] * [dict get $devices M2 i]}]
     set r_fold [expr {1.0 / ($gds5 + $gds2)}]
     lassign [cascode $process [dict get $devices M7] [expr {$fr - $cr}] $vsd5 $r_fold M7] r7 gm7
     lassign [cascode $process [dict get $devices M7P] [expr {$cr - $out}] [expr {$vdd - $cr}] $r7 M7P] r_up
 
     # down: M11, then M9 and M9P
-    set gds11 [expr {[lambda_at $process n [expr {$sr - $vss}] M11] * [dict get $devices M11 i]}]
+    set gds11 [expr {[lambda_at $process n [dict get $devices M11 l] [expr {$sr - $vss}] M11] \
+        * [dict get $devices M11 i]}]
     lassign [cascode $process [dict get $devices M9] [expr {$mr - $sr}] [expr {$sr - $vss}] \
         [expr {1.0 / $gds11}] M9] r9
     lassign [cascode $process [dict get $devices M9P] [expr {$out - $mr}] [expr {$mr - $vss}] $r9 M9P] r_down

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] fcsize_lib.tcl]
 
 set extract_cases [file join $root tests cases extract]
 set extract_fixture [file join $root tests fixtures extract tt_nfet_sweeps.txt]
+set extract_long_fixture [file join $root tests fixtures extract tt_pfet_l2_sweeps.txt]
 set extract_scratch [file join $root build tests extract]
 file mkdir $extract_scratch
 
@@ -79,8 +80,8 @@ proc extract_run_folder {name log {sweeps {}}} {
 }
 
 # the failure of a finished run, or none
-proc extract_refusal {folder status} {
-    if {[catch {fcsize::extract::result $folder $status} message options]} {
+proc extract_refusal {folder status {kind full}} {
+    if {[catch {fcsize::extract::result $folder $status $kind} message options]} {
         if {[dict get $options -errorcode] ne "FCSIZE"} {
             return "internal error: $message"
         }
@@ -95,6 +96,25 @@ proc extract_fixture_constants {} {
     set deck [file join tests fixtures extract deck.spice]
     set sweeps [fcsize::extract::parse_sweeps [tcltest::viewFile $extract_fixture] $deck]
     fcsize::extract::constants $sweeps n $deck
+}
+
+# gds/ID table of the long fixture, the tt pfet sweeps of a real gds run at 2 um
+proc extract_long_constants {} {
+    global extract_long_fixture
+    set deck [file join tests fixtures extract deck.spice]
+    set sweeps [fcsize::extract::parse_sweeps [tcltest::viewFile $extract_long_fixture] $deck gds]
+    fcsize::extract::long_constants $sweeps p $deck
+}
+
+# a copy of the long fixture with its last line changed, as a file
+proc extract_long_tail {name last} {
+    global extract_long_fixture extract_scratch
+    set lines [split [string trimright [tcltest::viewFile $extract_long_fixture] \n] \n]
+    set path [file join $extract_scratch $name.txt]
+    set channel [open $path w]
+    puts -nonewline $channel [join [concat [lrange $lines 0 end-1] $last] \n]\n
+    close $channel
+    return $path
 }
 
 # ideal square-law sweep on the fit grid: ID = KP'/2 (W/L) (VGS - VT)^2 above VT
@@ -177,6 +197,61 @@ test extract-status {a nonzero exit status fails the run} -body {
     set folder [extract_run_folder status "ERROR: fatal error in ngspice, exit(1)\n" $extract_fixture]
     extract_refusal $folder 1
 } -match glob -result "*/status/deck.spice: ngspice exited with status 1: ERROR: fatal error in ngspice*"
+
+# gds deck at 2 um
+
+test extract-long-fixture-values {gds/ID of the 2 um pfet fixture at three VDS} -body {
+    set constants [extract_long_constants]
+    list [lsort [dict keys $constants]] \
+        [extract_near [dict get $constants lambda_p_l2_vds_0.25] 0.1824 0.02 1] \
+        [extract_near [dict get $constants lambda_p_l2_vds_0.3] 0.1340 0.02 1] \
+        [extract_near [dict get $constants lambda_p_l2_vds_3] 0.04709 0.02 1]
+} -result [list [lsort [lsearch -all -inline $fcsize::extract::keys lambda_p_l2_*]] ok ok ok]
+
+test extract-long-fixture-below {near the rail the 2 um gds/ID is below 0.6 of the committed 1 um one} -body {
+    set constants [extract_long_constants]
+    set tt [extract_plain_read [file join $root tests cases fcsize sky130 sky130_tt.tcl]]
+    lmap vds {0.25 0.3} {
+        expr {[dict get $constants lambda_p_l2_vds_$vds] < 0.6 * [dict get $tt lambda_p_vds_$vds]}
+    }
+} -result {1 1}
+
+test extract-long-fixture-result {the 2 um fixture read as a finished gds run gives its 45 sweeps} -body {
+    set folder [extract_run_folder fixture "" $extract_long_fixture]
+    llength [fcsize::extract::result $folder 0 gds]
+} -result 45
+
+test extract-long-swapped {the output of one deck read as the other's fails at its first line} -body {
+    set full [extract_run_folder fixture "" $extract_fixture]
+    set long [extract_run_folder long "" $extract_long_fixture]
+    list [extract_refusal $full 0 gds] [extract_refusal $long 0 full]
+} -result [list \
+    "[file join $extract_scratch fixture deck.spice]: sweeps.txt:1: expected 'section 0 0.098', read 'section 0 2.5'" \
+    "[file join $extract_scratch long deck.spice]: sweeps.txt:1: expected 'section 0 2.5', read 'section 0 0.098'"]
+
+foreach {file expected} {
+    l2_not_number.txt      {sweeps.txt:60: '2.57645507e-l08' is not a number}
+    l2_out_of_order.txt    {sweeps.txt:39: VGS 0.66 V out of order, expected 0.65 V}
+    l2_wrong_bias.txt      {sweeps.txt:2: VDS of 0.1 V, not 0.098 V}
+    l2_truncated.txt       {sweeps.txt ends early, after line 400}
+    l2_missing_section.txt {sweeps.txt:1: expected 'section 0 0.098', read 'section 0 0.1'}
+} {
+    test "extract-long-garbled-$file" "a garbled gds output names its deck: $file" -body {
+        set folder [extract_run_folder garbled "" [file join $extract_cases $file]]
+        set message [extract_refusal $folder 0 gds]
+        list [string equal $message "[file join $folder deck.spice]: $expected"] $message
+    } -match glob -result {1 *}
+}
+
+foreach {name last expected} {
+    no_end    {}                     {sweeps.txt ends early, after line 6930}
+    after_end {end\nsection 0 0.098} {sweeps.txt:6932: text after 'end'}
+} {
+    test "extract-long-tail-$name" "the gds output's last line changed: $name" -body {
+        set folder [extract_run_folder garbled "" [extract_long_tail $name [subst -nocommands $last]]]
+        extract_refusal $folder 0 gds
+    } -result "[file join $extract_scratch garbled deck.spice]: $expected"
+}
 
 # fits
 
@@ -278,16 +353,17 @@ test extract-usage {an unknown option is a usage error} -body {
 
 # process file
 
-test extract-keys {48 keys, each once, with suffixes as format %g writes them} -body {
+test extract-keys {78 keys, each once, with suffixes as format %g writes them} -body {
     set keys $fcsize::extract::keys
     list [llength $keys] [llength [lsort -unique $keys]] [lrange $keys 0 5] \
-        [lindex $keys 6] [lindex $keys 18] [lindex $keys end]
-} -result {48 48 {kp_n vt_n lambda_n kp_p vt_p lambda_p} vt_n_sb_0.5 lambda_n_vds_0.1 lambda_p_vds_4}
+        [lindex $keys 6] [lindex $keys 18] [lindex $keys 47] [lindex $keys 48] [lindex $keys end]
+} -result {78 78 {kp_n vt_n lambda_n kp_p vt_p lambda_p} vt_n_sb_0.5 lambda_n_vds_0.1 lambda_p_vds_4 lambda_n_l2_vds_0.1 lambda_p_l2_vds_4}
 
 test extract-write {a written file round-trips through a plain reader} -body {
-    set constants [extract_fixture_constants]
+    set constants [dict merge [extract_fixture_constants] [extract_long_constants]]
     dict for {key value} $constants {
         dict set constants [string map {_n _p} $key] $value
+        dict set constants [string map {_p _n} $key] $value
     }
     set path [file join $extract_scratch sky130_fixture.tcl]
     fcsize::extract::write_constants $path {name fixture process tt temp 27} $constants
@@ -327,6 +403,28 @@ test extract-run-fixture {the nfet constants of a run at tt are the fixture's} -
     }
     set faults
 } -result {}
+
+test extract-run-long-fixture {the 2 um pfet table of a run at tt is the fixture's} -body {
+    extract_tt
+    set pairs [extract_plain_read [file join $extract_scratch sky130_tt.tcl]]
+    set faults {}
+    dict for {key value} [extract_long_constants] {
+        set check [extract_near [dict get $pairs $key] $value 1e-3 1]
+        if {$check ne "ok"} {
+            lappend faults "$key: $check"
+        }
+    }
+    set faults
+} -result {}
+
+test extract-run-long-deck {the gds deck holds a 20 um by 2 um pfet, one thread and the 45 gds sweeps} -body {
+    extract_tt
+    set deck [tcltest::viewFile [file join $extract_scratch run tt_pfet_l2 deck.spice]]
+    list [regexp -line {^\.lib \S+/libs.tech/combined/sky130.lib.spice tt$} $deck] \
+        [regexp -line {^\.option num_threads=1$} $deck] \
+        [regexp -line {^xp d g s b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1$} $deck] \
+        [regexp -all -line {^dc vg 0.3 1.8 0.01$} $deck] [regexp -all -line {^dc vg } $deck]
+} -result {1 1 1 45 45}
 
 test extract-run-deck {the deck takes the tt section of the combined library on one thread} -body {
     extract_tt
@@ -420,5 +518,7 @@ test extract-hand-check-substrate {nmos gds/ID at 3 V with the substrate current
     extract_near [dict get $constants lambda_n_vds_3] $op 0.02 1
 } -result ok
 
-file delete -force [file join $extract_scratch garbled] [file join $extract_scratch fixture]
+file delete -force [file join $extract_scratch garbled] [file join $extract_scratch fixture] \
+    [file join $extract_scratch long] [file join $extract_scratch no_end.txt] \
+    [file join $extract_scratch after_end.txt]
 cleanupTests

@@ -1,5 +1,6 @@
 # square-law constants of the sky130 5 V devices at corner ss_cold (process ss, -40 C)
 # W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# lambda_n_l2_vds_X and lambda_p_l2_vds_X from W = 20 um and L = 2 um at the same densities
 # SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
 # written by fcsize extract
 set kp_n              0.000127066
@@ -50,3 +51,33 @@ set lambda_p_vds_2    0.0614871
 set lambda_p_vds_2.5  0.0535756
 set lambda_p_vds_3    0.0483463
 set lambda_p_vds_4    0.0450977
+set lambda_n_l2_vds_0.1 3.27207
+set lambda_n_l2_vds_0.15 1.03559
+set lambda_n_l2_vds_0.2 0.423208
+set lambda_n_l2_vds_0.25 0.215423
+set lambda_n_l2_vds_0.3 0.128762
+set lambda_n_l2_vds_0.4 0.0627871
+set lambda_n_l2_vds_0.5 0.0392356
+set lambda_n_l2_vds_0.6 0.0282139
+set lambda_n_l2_vds_0.8 0.0182853
+set lambda_n_l2_vds_1 0.0138668
+set lambda_n_l2_vds_1.5 0.00926341
+set lambda_n_l2_vds_2 0.00739799
+set lambda_n_l2_vds_2.5 0.00682945
+set lambda_n_l2_vds_3 0.00906913
+set lambda_n_l2_vds_4 0.0392381
+set lambda_p_l2_vds_0.1 2.9436
+set lambda_p_l2_vds_0.15 0.646575
+set lambda_p_l2_vds_0.2 0.259161
+set lambda_p_l2_vds_0.25 0.167504
+set lambda_p_l2_vds_0.3 0.134007
+set lambda_p_l2_vds_0.4 0.107256
+set lambda_p_l2_vds_0.5 0.0953481
+set lambda_p_l2_vds_0.6 0.0888199
+set lambda_p_l2_vds_0.8 0.0845638
+set lambda_p_l2_vds_1 0.0873277
+set lambda_p_l2_vds_1.5 0.104111
+set lambda_p_l2_vds_2 0.1192
+set lambda_p_l2_vds_2.5 0.128721
+set lambda_p_l2_vds_3 0.133707
+set lambda_p_l2_vds_4 0.13549

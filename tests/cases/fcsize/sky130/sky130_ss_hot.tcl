@@ -1,5 +1,6 @@
 # square-law constants of the sky130 5 V devices at corner ss_hot (process ss, 125 C)
 # W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# lambda_n_l2_vds_X and lambda_p_l2_vds_X from W = 20 um and L = 2 um at the same densities
 # SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
 # written by fcsize extract
 set kp_n              4.88036e-05
@@ -50,3 +51,33 @@ set lambda_p_vds_2    0.0539457
 set lambda_p_vds_2.5  0.046076
 set lambda_p_vds_3    0.0409006
 set lambda_p_vds_4    0.0373479
+set lambda_n_l2_vds_0.1 5.27156
+set lambda_n_l2_vds_0.15 1.9836
+set lambda_n_l2_vds_0.2 0.789904
+set lambda_n_l2_vds_0.25 0.360737
+set lambda_n_l2_vds_0.3 0.19251
+set lambda_n_l2_vds_0.4 0.0790625
+set lambda_n_l2_vds_0.5 0.0444378
+set lambda_n_l2_vds_0.6 0.0299042
+set lambda_n_l2_vds_0.8 0.0179869
+set lambda_n_l2_vds_1 0.0130921
+set lambda_n_l2_vds_1.5 0.00826285
+set lambda_n_l2_vds_2 0.0063664
+set lambda_n_l2_vds_2.5 0.00569579
+set lambda_n_l2_vds_3 0.00750981
+set lambda_n_l2_vds_4 0.035208
+set lambda_p_l2_vds_0.1 5.32126
+set lambda_p_l2_vds_0.15 1.65405
+set lambda_p_l2_vds_0.2 0.498842
+set lambda_p_l2_vds_0.25 0.226542
+set lambda_p_l2_vds_0.3 0.148649
+set lambda_p_l2_vds_0.4 0.101231
+set lambda_p_l2_vds_0.5 0.0842527
+set lambda_p_l2_vds_0.6 0.0754242
+set lambda_p_l2_vds_0.8 0.0686668
+set lambda_p_l2_vds_1 0.0702546
+set lambda_p_l2_vds_1.5 0.086942
+set lambda_p_l2_vds_2 0.103124
+set lambda_p_l2_vds_2.5 0.113753
+set lambda_p_l2_vds_3 0.119677
+set lambda_p_l2_vds_4 0.122903

@@ -1,5 +1,6 @@
 # square-law constants of the sky130 5 V devices at corner tt (process tt, 27 C)
 # W = 10 um and L = 1 um, fitted over 0.42 to 1.67 uA per square (nmos) and 0.18 to 0.72 (pmos)
+# lambda_n_l2_vds_X and lambda_p_l2_vds_X from W = 20 um and L = 2 um at the same densities
 # SI units, with vt_p as a magnitude and lambda_n and lambda_p as gds/ID at 3 V
 # written by fcsize extract
 set kp_n              8.24503e-05
@@ -50,3 +51,33 @@ set lambda_p_vds_2    0.058921
 set lambda_p_vds_2.5  0.0508948
 set lambda_p_vds_3    0.0455901
 set lambda_p_vds_4    0.0415213
+set lambda_n_l2_vds_0.1 4.13151
+set lambda_n_l2_vds_0.15 1.37302
+set lambda_n_l2_vds_0.2 0.542435
+set lambda_n_l2_vds_0.25 0.261888
+set lambda_n_l2_vds_0.3 0.149241
+set lambda_n_l2_vds_0.4 0.067969
+set lambda_n_l2_vds_0.5 0.0407393
+set lambda_n_l2_vds_0.6 0.02853
+set lambda_n_l2_vds_0.8 0.0179305
+set lambda_n_l2_vds_1 0.0133602
+set lambda_n_l2_vds_1.5 0.0087012
+set lambda_n_l2_vds_2 0.00683706
+set lambda_n_l2_vds_2.5 0.00622985
+set lambda_n_l2_vds_3 0.00828462
+set lambda_n_l2_vds_4 0.0374041
+set lambda_p_l2_vds_0.1 4.22007
+set lambda_p_l2_vds_0.15 1.03937
+set lambda_p_l2_vds_0.2 0.335891
+set lambda_p_l2_vds_0.25 0.18243
+set lambda_p_l2_vds_0.3 0.133993
+set lambda_p_l2_vds_0.4 0.100531
+set lambda_p_l2_vds_0.5 0.0870412
+set lambda_p_l2_vds_0.6 0.0792244
+set lambda_p_l2_vds_0.8 0.0699694
+set lambda_p_l2_vds_1 0.0644137
+set lambda_p_l2_vds_1.5 0.0566031
+set lambda_p_l2_vds_2 0.0522463
+set lambda_p_l2_vds_2.5 0.0493022
+set lambda_p_l2_vds_3 0.0470888
+set lambda_p_l2_vds_4 0.0438435

@@ -7,7 +7,8 @@ lay::generate {
     lay::row input n {MB16 MB2 M3/2 | M1+M2 | MB1 M3 MB5}
 
     # pmos
-    lay::row source p {M4+M5}
+    lay::row source p {M4+M5/2}
+    lay::row source_upper p {M4+M5}
     lay::row cascode p {MB6 MB12 MB13 MPD1 | M6+M7 | MB17 MB18 MPD7 MPD8 MPD9}
     lay::row protect p {MB3 MB4 | M6P+M7P | MB7 MB8 MB9}
 

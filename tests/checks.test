@@ -40,4 +40,31 @@ test checks-6 {a corner without its temperature is a usage error} -body {
     lindex [checks_run -netlist $cases/empty.spice $cases/divider.sp tt] 0
 } -result 2
 
+# gain against output level on a model of known gain
+proc curve_db {v} {
+    expr {20 * log10(3162.2776601684 / (1 + exp((0.6 - $v) / 0.05) + exp(($v - 4.3) / 0.08)))}
+}
+
+test checks-gainout-curve {gainout reads the model's gain at every level from 0.5 V to 4.5 V} -body {
+    lassign [checks_run -netlist $cases/gain_curve.spice gainout tt 27] status output
+    set levels [regexp -all -inline {out ([0-9.]+): gain_db} $output]
+    set readings {}
+    foreach level {1 2.5 4} {
+        regexp "out $level: gain_db = (\\S+)" $output -> gain
+        lappend readings [expr {abs($gain - [curve_db $level]) < 0.01}]
+    }
+    list $status [expr {[llength $levels] / 2}] $readings
+} -result {0 17 {1 1 1}}
+
+test checks-gainout-clamp {an output that cannot reach 4.0 V fails the run} -body {
+    lindex [checks_run -netlist $cases/gain_clamp.spice gainout tt 27] 0
+} -result 1
+
+test checks-protect {protect reads each drop from its own pair of nodes} -body {
+    lassign [checks_run -netlist $cases/protect_nodes.spice protect tt 27] status output
+    regexp {vdd 5 out 4.5: m9p_vds = (\S+) m9_vds = (\S+) m7p_vsd = (\S+) m7_vsd = (\S+) m8p_vds = (\S+)} \
+        $output -> m9p m9 m7p m7 m8p
+    list $status [format "%.2f %.2f %.2f %.2f %.2f" $m9p $m9 $m7p $m7 $m8p]
+} -result {0 {2.50 1.80 -0.40 0.65 0.03}}
+
 cleanupTests

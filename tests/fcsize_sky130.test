@@ -131,11 +131,11 @@ foreach {name overdrive expected} {past 0.049 1 inside 0.051 0} {
 # tables
 test sky130-lookup-midpoint {halfway between two VDS points is the mean} -body {
     set half [expr {0.5 * ([dict get $tt lambda_n_vds_0.3] + [dict get $tt lambda_n_vds_0.4])}]
-    near [fcsize::lambda_at $tt n 0.35 test] $half 1e-12
+    near [fcsize::lambda_at $tt n 1e-6 0.35 test] $half 1e-12
 } -result 1
 
 test sky130-lookup-below {VDS of 99 mV is outside the table} -body {
-    catch {fcsize::lambda_at $tt n 0.099 M9P} message
+    catch {fcsize::lambda_at $tt n 1e-6 0.099 M9P} message
     set message
 } -result {M9P: VDS: 0.099 V is outside the extracted range 0.1 V to 4 V}
 
@@ -145,9 +145,71 @@ test sky130-lookup-above {VSB of 3.01 V is outside the table} -body {
 } -result {M7P: VSB: 3.01 V is outside the extracted range 0 V to 3 V}
 
 test sky130-lookup-ends {the table's own end points are read} -body {
-    list [near [fcsize::lambda_at $tt p 4 test] [dict get $tt lambda_p_vds_4] 1e-12] \
+    list [near [fcsize::lambda_at $tt p 1e-6 4 test] [dict get $tt lambda_p_vds_4] 1e-12] \
         [near [fcsize::vt_at $tt n 0 test] [dict get $tt vt_n] 1e-12]
 } -result {1 1}
+
+# gds/ID by channel length, with the two tables of one type set far apart
+proc two_tables {type short long} {
+    global tt
+    set process $tt
+    foreach vds $fcsize::vds_points {
+        dict set process lambda_${type}_vds_$vds $short
+        dict set process lambda_${type}_l2_vds_$vds $long
+    }
+    return $process
+}
+
+foreach {type short long} {p 0.3 0.1 p 0.1 0.3 n 0.2 0.05 n 0.05 0.2} {
+    test "sky130-lambda-length-$type-$short-$long" "1 um reads $short and 2 um reads $long ($type)" -body {
+        set process [two_tables $type $short $long]
+        lmap length {1e-6 1.0000000000000002e-06 2e-6 2.0000000000000003e-06} {
+            format %.3g [fcsize::lambda_at $process $type $length 0.35 test]
+        }
+    } -result [list $short $short $long $long]
+}
+
+test sky130-lambda-length-cascode {a cascode takes ro from the table of its own length} -body {
+    set process [two_tables p 0.3 0.1]
+    lmap length {1e-6 2e-6} {
+        set device [fcsize::instance p 20e-6 $length 1 100e-6]
+        format %.4g [lindex [fcsize::cascode $process $device 0.35 0.2 1e6 M7] 2]
+    }
+} -result {3.333e+04 1e+05}
+
+foreach {length shown} {1.5e-6 1.5 0.999e-6 0.999 2.002e-6 2.002 4e-6 4} {
+    test "sky130-lambda-length-none-$shown" "L of $shown um has no table" -body {
+        catch {fcsize::lambda_at $tt p $length 0.35 M5} message
+        set message
+    } -result "M5: no gds/ID table at L = $shown um, only at 1 um and 2 um"
+}
+
+test sky130-lambda-length-step8 {step 8 stops at the first device whose length has no table} -body {
+    list [sky130_refusal {l_source_p 1.5e-6}] [sky130_refusal {l_cascode_p 3e-6}] \
+        [sky130_refusal {l_cascode_n 3e-6}]
+} -result [list "M5: no gds/ID table at L = 1.5 um, only at 1 um and 2 um" \
+    "M7: no gds/ID table at L = 3 um, only at 1 um and 2 um" \
+    "M9: no gds/ID table at L = 3 um, only at 1 um and 2 um"]
+
+# M4 and M5 at 2 um: gds5 follows the ratio of the two tables at VSD of M5, and the gain
+# rises with the extracted tables and falls with a 2 um table set above the 1 um one
+set fcamp_l1 [sky130 {l_source_p 1e-6}]
+set fcamp_l2 [sky130 {l_source_p 2e-6}]
+test sky130-lambda-length-gain {gds5 and Avd at l_source_p = 2 um against 1 um} -body {
+    set vsd5 [expr {5.0 - [dict get $fcamp_l1 nodes fr]}]
+    set ratio [expr {[fcsize::lambda_at $tt p 2e-6 $vsd5 test] / [fcsize::lambda_at $tt p 1e-6 $vsd5 test]}]
+    set high $tt
+    foreach vds $fcsize::vds_points {
+        dict set high lambda_p_l2_vds_$vds [expr {2.0 * [dict get $tt lambda_p_vds_$vds]}]
+    }
+    set spec $fcamp_spec
+    dict set spec l_source_p 2e-6
+    set raised [fcsize::design_sky130 $spec $high $others]
+    list [expr {$ratio < 0.6}] [near [expr {[dict get $fcamp_l2 gds5] / [dict get $fcamp_l1 gds5]}] $ratio 1e-9] \
+        [expr {[dict get $fcamp_l2 avd] > 1.2 * [dict get $fcamp_l1 avd]}] \
+        [expr {[dict get $raised avd] < 0.9 * [dict get $fcamp_l1 avd]}] \
+        [near [dict get $fcamp_l2 r_down] [dict get $fcamp_l1 r_down] 1e-12]
+} -result {1 1 1 1 1}
 
 # fingers
 test sky130-fingers-limit {25 um is one finger, 25.01 um two fingers of 12.51 um} -body {

@@ -245,8 +245,8 @@ test verify-simulate-fcamp {fcamp at tt, with GB near gm1 / (2 pi CL) and slew n
 } -result {ok ok ok ok ok ok ok ok ok {fl fr nb1 nb2 nb3 pb1 pb2 pb3 tail}}
 
 # fcamp's simulated figures, rounded, as a stand-in for fcsize::hand_figures
-set stub_hand [dict create gm1 1.0e-3 gb 15e6 slew 12.3e6 gain 2e5 idd 0.4e-3 \
-    nodes {nb1 0.93 pb1 3.86 pb2 3.61 nb2 1.12 nb3 2.96 pb3 1.66 tail 1.24 fl 4.80 fr 4.80} \
+set stub_hand [dict create gm1 1.0e-3 gb 15e6 slew 12.3e6 gain 4.3e5 idd 0.4e-3 \
+    nodes {nb1 0.93 pb1 3.86 pb2 3.61 nb2 1.12 nb3 3.51 pb3 2.58 tail 1.24 fl 4.80 fr 4.80} \
     conditions $fcamp_conditions]
 
 test verify-command-pass {figures near the simulated ones pass} -body {

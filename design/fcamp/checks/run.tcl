@@ -38,6 +38,11 @@ if {![file exists $netlist]} {
 set source [read [set chan [open $deckfile]]][close $chan]
 set folder [file join $root build checks $deck]
 file mkdir $folder
+# the kit bins a multi-finger 5 V device by its finger width only in hs compatibility mode,
+# which signoff's runs use too
+set chan [open [file join $folder .spiceinit] w]
+puts $chan "set ngbehavior=hsa"
+close $chan
 set status 0
 foreach {corner temp} $corners {
     set text [string map [list NETLIST $netlist] $source]
@@ -46,7 +51,7 @@ foreach {corner temp} $corners {
     set chan [open $path w]
     puts -nonewline $chan $text
     close $chan
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $folder $path} log]} {
         puts "$corner $temp: ngspice failed"
         set status 1
         continue

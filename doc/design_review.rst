@@ -1,7 +1,7 @@
 Design review of fcamp
 ======================
 
-The table holds every finding of the plan's design review (R1 to R12) and the cases of the second review that held for the plan (S1 to S3). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), and the findings of the review of the first signed-off fcamp that this project has taken up (R13 and R17). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
      - high
      - The 0.5 V headroom was split for tt, not for ss at 125 C, and lambda at 0.3 V is 0.25 to 1.0 1/V.
      - Steps 3 and 4 size for square-law saturation voltages of 0.13 V (PMOS) and 0.11 V (NMOS), so the ss_hot saturation voltages fit the headroom. ``fcsize extract`` tables gds/ID against VDS from 0.1 V to 4 V at every corner, and step 8 of the sky130 mode reads each device's gds at its own VDS.
-     - schematic run at every corner in doc/fcamp_sizing.rst, swing rows, and the gain row of ``fcsize verify`` (hand 212,400 V/V against 224,600 V/V simulated at tt)
+     - schematic run at every corner in doc/fcamp_sizing.rst, swing rows, and the gain row of ``fcsize verify``, which reads gds/ID at each device's own length (hand 438,000 V/V against 434,400 V/V simulated at tt)
    * - R3
      - high
      - A quarter-W/L diode as cascode reference left M10 and M11 in triode once body effect was counted.
@@ -31,7 +31,7 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
      - high
      - A plain PMOS diode mirrored into M4 and M5 at 0.3 V gave 131 uA instead of 160 uA, and the cascodes starved while slewing.
      - Cascoded PMOS reference MB3 and MB4 at the VSD of M4.
-     - ``tclsh design/fcamp/checks/run.tcl cascode`` prints the cascode current at mid-slew (30.7 uA to 35.7 uA over the five corners), and the slew rows
+     - ``tclsh design/fcamp/checks/run.tcl cascode`` prints the cascode current at mid-slew (43.7 uA to 46.0 uA over the five corners on commit 78050f7), and the slew rows
    * - R5
      - high
      - With vddl at 0 V the latch node of lshv floats and pd settled at 0.6 V to 0.9 V, so the amplifier turned on.
@@ -51,11 +51,11 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
      - medium
      - Squared headroom hides infeasible input, and step 6 ignores body effect.
      - fcsize tests each headroom of steps 3, 4, 6 and 7 against 50 mV before squaring it, and stops on any result that is not finite. In the sky130 mode step 6 takes the ss and -40 C constants and reads VT1 at the tail's VSB from the extracted table (1.011 V against 0.879 V at VSB = 0), and keeps 0.24 V of margin above VDS(sat) of M3.
-     - ``tests/fcsize_limits.test`` and ``tests/fcsize_sky130.test`` (each headroom just past and just inside 50 mV), faults fcsize_step6_squared and fcsize_step6_no_body, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3 (0.27 V of margin simulated)
+     - ``tests/fcsize_limits.test`` and ``tests/fcsize_sky130.test`` (each headroom just past and just inside 50 mV), faults fcsize_step6_squared and fcsize_step6_no_body, and ``tclsh design/fcamp/checks/run.tcl cmrange ss -40`` for M3 (0.28 V of margin simulated)
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
-     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 11.79 MHz and the fault gives 9.20 MHz.
+     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 11.85 MHz and the fault gives 9.25 MHz (commit 78050f7).
      - the half_input_pair_w fault entry and the rebuilt entry of signoff/fcamp.toml
    * - R10
      - medium
@@ -70,7 +70,7 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - R12
      - low
      - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
-     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 103.8 dB at ss_hot with L = 1 um, so the 5000 V/V stretch row is met. The re-sizing by fcsize sizes M6 to M11 at I4, as the reference does, which enlarged M8 to M11 and brought the offset sigma from 2.86 mV to 1.74 mV, still above 1 mV.
+     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 101.6 dB at ss_hot (commit 78050f7), so the 5000 V/V stretch row is met. The re-sizing by fcsize sizes M6 to M11 at I4, as the reference does, which enlarged M8 to M11 and brought the offset sigma from 2.86 mV to 1.74 mV, still above 1 mV.
      - stretch rows gain_stretch (met) and offset_sigma (missed, listed in signoff/pending)
    * - S1
      - medium
@@ -85,5 +85,15 @@ The table holds every finding of the plan's design review (R1 to R12) and the ca
    * - S3
      - medium
      - Step 6 with typical VGS1 leaves M3 without margin at a 1.5 V common mode at ss and -40 C.
-     - M3 is 13 units of the bias diode with a saturation voltage of about 0.11 V, which leaves 0.27 V of margin at ss and -40 C.
+     - M3 is 13 units of the bias diode with a saturation voltage of about 0.11 V, which leaves 0.28 V of margin at ss and -40 C.
      - ``tclsh design/fcamp/checks/run.tcl cmrange ss -40``, and the own row gbw_cm_ends of signoff/fcamp.toml at 1.5 V and 3.5 V, -40 C and 125 C
+   * - R13
+     - high
+     - The gain row was read only at an output of 2.5 V, inside the window where both protection cascodes are saturated. On the extracted netlist of commit 7bcdd4f at ss_hot, the gain was 67.1 dB at 3.5 V, 62.3 dB at 4.0 V and 52.0 dB at 4.5 V, because M7P left saturation above about 3.0 V and the double cascode that remained was limited by M4 and M5 at L = 1 um and a VSD near 0.23 V.
+     - M4 and M5 at L = 2 um (gds/ID at 0.3 V falls from 0.296 to 0.134 1/V at tt), pb3 raised from 1.7 V to 2.6 V so that M7P stays saturated to about vdd - 1.3 V, and nb3 raised from 2.95 V to 3.4 V so that M9P takes about 2.5 V at an output of 4.5 V. fcsize reads gds/ID at L = 2 um from a second extraction. The swing bench follows {vdd} and prints the gain at 1.0 V, 1.5 V, vdd - 1.5 V and vdd - 1.0 V.
+     - own row cross_gain_out of signoff/fcamp.toml at vdd of 4.5 V, 5.0 V and 5.5 V, tests/swing.test at two supplies, and the tables of gain against output level in doc/fcamp_sizing.rst
+   * - R17
+     - low
+     - The plan said that M9P holds itself near or below 2.3 V and that the twin cascodes keep the halves matched. M9P took about 2.8 V at a 4.5 V output, and M8P sits in triode inside the mirror loop.
+     - The plan's text was corrected. This project's documents make neither claim, and doc/fcamp_sizing.rst gives the drops across the protection cascodes of the mended circuit.
+     - ``tclsh design/fcamp/checks/run.tcl -netlist build/extracted/fcamp.spice protect tt 27 ss 125 ff -40 sf 125 fs -40`` (M9P takes 2.28 V to 2.65 V at a 4.5 V output, M8P 12 mV to 21 mV), tabled in doc/fcamp_sizing.rst

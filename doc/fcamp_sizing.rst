@@ -3,7 +3,7 @@ Sizing of fcamp
 
 Every size of fcamp comes from ``specs/fcamp.spec`` through fcsize in its sky130 mode (doc/fcsize.rst). fcsize runs the nine steps of the reference (Design Approach for the Folded-Cascode Op Amp) on square-law constants extracted from the kit's models, sizes the bias network, the protection cascodes and the power-down switches from the same currents, and writes W, L and nf into the schematic. ``make sizing`` draws the schematic into ``build/sizing/fcamp.sch`` and sizes it there, and the [[rebuilt]] entry of ``signoff/fcamp.toml`` holds the committed ``design/fcamp/fcamp.sch`` equal to it. The netlist and the layout are built from the committed schematic, so a fault planted in it reaches both. fcsize's report is written to ``build/sizing/fcamp.txt``.
 
-Unless another run is named, the figures below come from runs on commit 67578c4, the first sized by fcsize.
+Unless another run is named, the figures below come from runs on commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes to hold the gain away from mid-rail (section Gain against output level). The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize, before that change.
 
 Schematic
 ---------
@@ -29,7 +29,11 @@ gds/ID n at 0.3 V    0.267 1/V     0.249 1/V     0.298 1/V
 gds/ID n at 3 V      0.025 1/V     0.026 1/V     0.022 1/V
 gds/ID p at 0.3 V    0.296 1/V     0.292 1/V     0.302 1/V
 gds/ID p at 3 V      0.046 1/V     0.048 1/V     0.041 1/V
+gds/ID p at 0.3 V,   0.134 1/V     0.134 1/V     0.149 1/V
+L = 2 um
 ===================  ============  ============  ============
+
+The gds/ID table is also extracted from a second device at L = 2 um and the same current densities, because M4 and M5 have that length. Step 8 reads every device at its own length, and a length without a table stops fcsize.
 
 The first sizing used 103 uA/V2 and 43 uA/V2 from a fit at overdrives of 0.15 V and 0.35 V, and took gm1 as 0.9 of its square-law value to allow for moderate inversion. The fit over the design's own densities gives the model's gm within 2% at the input pair's density, so that factor is gone.
 
@@ -46,7 +50,7 @@ step   relation and target                    result
 5      GB target 15 MHz at tt                 gm1 = 942 uS, S1 = 82.9
 6      Vin(min) = 1.5 V at ss and -40 C       VT1 = 1.011 V at the tail's VSB of 0.378 V, S3 = 107 with 0.24 V of margin
 7      Vin(max) = 3.5 V                       S4 of at least 1.8, so step 3 sets S4
-8      gain at an output of 2.5 V             R up 461 Mohm, R down 2,688 Mohm, Avd = 212,400 V/V (106.5 dB)
+8      gain at an output of 2.5 V             R up 1,076 Mohm, R down 1,840 Mohm, Avd = 438,000 V/V (112.8 dB)
 9      supply current                         0.380 mA, 1.90 mW, reference branches and ibias included
 =====  =====================================  =================================================================
 
@@ -62,23 +66,26 @@ device       type    W (um)          nf          basis
 ===========  ======  ==============  ==========  ==================================================================
 M1, M2       nfet    82.88           4           step 5
 M3           nfet    107.12          13          step 6, 13 units of MB1
-M4, M5       pfet    533.5           22          step 3
+M4, M5       pfet    1067, L 2       44          step 3, at L = 2 um for the gain near the upper rail
 M6, M7       pfet    533.5           22          step 3
 M8 to M11    nfet    320.6           14          step 4
-M6P, M7P     pfet    111.42          6           triode drop of 12 mV at an output of 4.74 V
-M8P, M9P     nfet    50.4            4           triode drop of 12 mV at an output of 0.22 V
+M6P, M7P     pfet    202.6           10          triode drop of 12 mV at an output of 4.74 V, pb3 at 2.6 V
+M8P, M9P     nfet    40.76           2           triode drop of 12 mV at an output of 0.22 V, nb3 at 3.4 V
 MB1          nfet    8.24            1           the ibias diode, one tail unit
 MB2, MB5     nfet    16.48, 8.24     2, 1        sinks of the pb1 and pb2 branches
-MB3, MB4     pfet    66.72, 112.45   3, 5        M4 and M6 at 20 uA, the cascoded pb1 reference
-MB6          pfet    5.70            1           M4 at 10 uA, 5.9 times narrower, for 0.23 V across M4 and M5
+MB3, MB4     pfet    133.44 L 2,     6, 5        M4 and M6 at 20 uA, the cascoded pb1 reference
+                     112.45
+MB6          pfet    11.39, L 2      1           M4 at 10 uA, 5.9 times narrower, for 0.23 V across M4 and M5
 MB7          pfet    56.22           3           M6 at 10 uA, diode
-MB8, MB9     pfet    33.36, 56.22    2, 3        M4 and M6 at 10 uA, source of the nb2 branch
+MB8, MB9     pfet    66.72 L 2,      3, 3        M4 and M6 at 10 uA, source of the nb2 branch
+                     56.22
 MB10         nfet    33.78           2           M8 at 10 uA, diode
 MB11         nfet    3.04            1           M10 at 10 uA, 11.1 times narrower, for 0.21 V across M10 and M11
-MB12, MB13   pfet    16.68, 28.10    1, 2        M4 and M6 at 5 uA, source of the nb3 stack
-MB14, MB15   nfet    1.71, L 4       1           two diodes for nb3 = 2.95 V
+MB12, MB13   pfet    33.36 L 2,      2, 2        M4 and M6 at 5 uA, source of the nb3 stack
+                     28.10
+MB14, MB15   nfet    3.61, L 16      1           two diodes for nb3 = 3.40 V
 MB16         nfet    8.24, L 2       1           one unit of MB1 at twice its length, the 5 uA sink for pb3
-MB17, MB18   pfet    2.27, L 2       1           two diodes for pb3 = 1.70 V
+MB17, MB18   pfet    63.69, L 2      3           two diodes for pb3 = 2.60 V
 MPD1         pfet    2.32, L 0.5     1           pd inverter, KP'n / KP'p times MPD2
 MPD2 to 9    both    1, L 0.5        1           pd inverter, series switch MPD3 and the clamps
 ===========  ======  ==============  ==========  ==================================================================
@@ -91,20 +98,100 @@ Hand figures against simulation
 ==================  =====================  =====================  ================
 figure              hand                   simulated              ratio or error
 ==================  =====================  =====================  ================
-gm1                 942.5 uS               1,023 uS               1.086
-GB                  15.00 MHz              15.53 MHz              1.035
-gain                212,400 V/V            224,600 V/V            1.057
-slew rate, rising   13.00 V/us             12.78 V/us             0.983
-slew rate, falling  13.00 V/us             12.06 V/us             0.927
-supply current      379.8 uA               418.4 uA               1.102
-nb1, pb1, pb2       0.920, 3.908, 3.639 V  0.925, 3.874, 3.663 V  within 35 mV
-fr, sr              4.770, 0.210 V         4.805, 0.185 V         within 35 mV
-nb2, mg, tail       1.118, 0.833, 1.237 V  1.091, 0.844, 1.243 V  within 27 mV
-nb3, pb3            2.950, 1.700 V         3.077, 1.721 V         +127 mV, +21 mV
-mr, cr              1.539, 3.307 V         1.644, 3.344 V         +105 mV, +37 mV
+gm1                 942.5 uS               1,024 uS               1.086
+GB                  15.00 MHz              15.81 MHz              1.054
+gain                438,000 V/V            434,400 V/V            0.992
+slew rate, rising   13.00 V/us             12.95 V/us             0.996
+slew rate, falling  13.00 V/us             12.30 V/us             0.946
+supply current      379.8 uA               417.7 uA               1.100
+nb1, pb1, pb2       0.920, 3.908, 3.639 V  0.925, 3.870, 3.641 V  within 38 mV
+fr, sr              4.770, 0.210 V         4.791, 0.182 V         within 28 mV
+nb2, mg, tail       1.118, 0.833, 1.237 V  1.087, 0.844, 1.243 V  within 31 mV
+nb3, pb3            3.400, 2.600 V         3.507, 2.575 V         +107 mV, -25 mV
+mr, cr              1.890, 3.999 V         1.983, 3.996 V         +93 mV, -4 mV
 ==================  =====================  =====================  ================
 
-Every pair is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The loosest is nb3. Its two diodes run at about 0.6 V of overdrive, far above the fit window, where the square law overstates the current, so the stack settles 0.13 V above its target. M9P's source node mr follows it. The supply current is 10% above the hand figure, mostly from the mirrors' VDS. ``tests/fcsize_verify.test`` runs the same comparison in CI.
+Every pair is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The loosest is nb3. Its two diodes run at about 0.7 V of overdrive, far above the fit window, where the square law overstates the current, and they carry 5.56 uA rather than 5 uA because the pb1 mirror copies about 10% more than its ratio (at the operating point of the schematic netlist at tt as a follower at 2.5 V, M4 carries 176.6 uA against 159.9 uA). The stack therefore settles 0.11 V above its target, and M9P's source node mr follows it. The diodes are 16 um long, so that their width of 3.6 um stays clear of the narrow-width shift of VT. At 4 um and 0.9 um wide the same stack settled 0.16 V high in ``fcsize verify``. The supply current is 10% above the hand figure for the same reason as the stack current. ``tests/fcsize_verify.test`` runs the same comparison in CI.
+
+Gain against output level
+-------------------------
+
+A protection cascode with a fixed gate is saturated only over a window of output, and outside that window the output sees a double cascode. The gain row is read at 2.5 V, inside the window, so the own row cross_gain_out of ``signoff/fcamp.toml`` asks for 66 dB at outputs of 1.0 V, 1.5 V, vdd - 1.5 V and vdd - 1.0 V at every corner, with vdd at 4.5 V, 5.0 V and 5.5 V. Its figure is swing.gain_out_db, the least of the four. The swing bench holds the output at each level with its servo while the input common mode stays at 2.5 V, and every level of the bench follows vdd: the sweep starts at the 100 mV point nearest vdd/2, takes 100 mV steps to 0.5 V and vdd - 0.5 V and 10 mV steps to 0.2 V and vdd - 0.2 V. A level that the output never reaches prints no figure, and the row then fails.
+
+Before the mend (commit 7bcdd4f), pb3 was 1.7 V, so M7P left saturation above an output of about 3.0 V, and nb3 was 2.95 V, so M9P was in triode below about 1.8 V. The double cascode above the output was limited by M4 and M5 at L = 1 um, whose gds/ID at their VSD of 0.23 V is about 0.3 1/V. The mend has three parts, each a key of ``specs/fcamp.spec``:
+
+- ``l_source_p`` of 2 um. gds/ID of M4 and M5 at 0.3 V falls from 0.296 1/V to 0.134 1/V at tt, and the double cascode at vdd - 1.0 V gains about 6 dB. M4 and M5 keep their W/L, so their width and gate area double.
+- ``vg_protect_p`` of 2.6 V (was 1.7 V). M7P stays saturated to an output of about vdd - 1.3 V, so the gain at vdd - 1.5 V is that of three cascodes. M7 keeps a VSD of 0.6 V to 0.9 V at mid-rail.
+- ``vg_protect_n`` of 3.4 V (was 2.95 V). At vdd = 5.5 V the level vdd - 1.0 V is an output of 4.5 V, where the substrate current of M9P sets the gain. With nb3 near 3.5 V, M9P takes 2.3 V to 2.65 V there, against about 2.8 V before. M9P now leaves saturation below an output of about 2.2 V, which costs little at 1.0 V and 1.5 V, where M9 over M11 gives over 71 dB.
+
+The table below gives the open-loop gain in dB on the extracted netlist, from ``tclsh design/fcamp/checks/run.tcl -netlist build/extracted/fcamp.spice gainout tt 27 ss 125`` after ``signoff extract signoff/fcamp.toml``, before the mend (commit 7bcdd4f) and after it (commit 78050f7). The check holds the output with the same servo as the swing bench, with vdd at 5 V.
+
+==========  ===========  ===========  ===========  ===========
+output (V)  tt, before   ss_hot,      tt, after    ss_hot,
+                         before                    after
+==========  ===========  ===========  ===========  ===========
+0.50        64.7         59.5         64.2         58.9
+0.75        72.5         71.0         72.0         70.0
+1.00        75.9         75.3         75.6         74.7
+1.25        78.0         77.8         77.8         77.5
+1.50        80.2         79.8         79.3         79.3
+1.75        89.1         83.2         80.8         80.7
+2.00        106.8        96.5         84.7         82.3
+2.25        108.4        104.8        103.8        86.5
+2.50        107.0        103.8        112.7        101.6
+2.75        104.2        100.4        113.6        108.9
+3.00        98.1         89.3         112.8        109.0
+3.25        75.4         71.3         111.0        107.6
+3.50        68.6         66.8         108.0        105.1
+3.75        66.3         64.5         100.3        100.3
+4.00        64.0         62.2         73.7         77.2
+4.25        60.9         58.9         67.8         65.8
+4.50        55.6         52.1         61.9         57.2
+==========  ===========  ===========  ===========  ===========
+
+The range where all three cascodes of each side are saturated (over 95 dB at tt) has moved from 2.0 V to 3.0 V to 2.25 V to 3.75 V. The least gain from 1.0 V to 4.0 V at tt rose from 64.0 dB to 73.7 dB.
+
+``signoff run signoff/fcamp.toml`` on commit 78050f7 gives swing.gain_out_db at every corner and supply. The row is met with at least 5.1 dB to spare.
+
+=======  =========  =========  =========
+corner   4.5 V      5.0 V      5.5 V
+=======  =========  =========  =========
+tt       73.94      73.69      72.46
+ss_hot   75.38      74.75      71.21
+ff_cold  73.28      72.99      71.16
+sf_hot   74.53      74.05      71.42
+fs_cold  73.52      73.23      71.55
+=======  =========  =========  =========
+
+The same run gives the stretch rows at the swing ends as 58.88 dB at 0.5 V (ss_hot, 59.37 dB at sf_hot before) and 57.15 dB at 4.5 V (sf_hot, 51.69 dB before). The upper end gained about 5 dB from M4 and M5, and the lower end lost about 0.5 dB. Both stay listed in ``signoff/pending``.
+
+Variants that were not kept were run on the schematic netlist with an ngspice script outside the repository, at the five corners and the three supplies, with the nb3 diodes still at 4 um. Each figure is the least over those runs.
+
+========================================================  ==============================================
+variant, on top of the mend unless said                   result
+========================================================  ==============================================
+``l_source_p`` of 2 um alone                              65.6 dB at vdd - 1.0 V, sf_hot, 5.5 V
+``vg_protect_n`` of 2.95 V                                67.9 dB at vdd - 1.0 V, ff_cold, 5.5 V
+``vg_protect_n`` of 2.95 V, M8P and M9P at 2 um           66.6 dB at vdd - 1.0 V, ff_cold, 5.5 V
+``vg_protect_p`` of 2.7 V                                 69.0 dB at 1.0 V, ss_hot, 5.5 V
+``l_source_p`` of 3 um                                    0.7 dB more than 2 um, at 2.25 times the gate area of M4 and M5
+``l_source_n`` of 2 um                                    phase margin 10 degrees lower, GB at ss_hot 11.6 MHz
+``l_cascode_p`` of 2 um                                   phase margin 12 degrees lower, 39 dB at 1.0 V at ss_hot
+three diodes for nb3                                      nb3 from 2.90 V (sf_hot) to 3.96 V (fs_cold) for a target of 3.4 V
+========================================================  ==============================================
+
+The protection cascodes and the devices they shield take these drops on the extracted netlist (``tclsh design/fcamp/checks/run.tcl -netlist build/extracted/fcamp.spice protect tt 27 ss 125 ff -40 sf 125 fs -40`` on commit 78050f7), with the output held by a servo.
+
+=========================  ==================  ===================
+drop                       least over corners  greatest over corners
+=========================  ==================  ===================
+VDS of M9P, out at 4.5 V   2.28 V (ss_hot)     2.65 V (ff_cold)
+VDS of M9, out at 2.5 V    1.69 V (ff_cold)    1.97 V (ss_hot)
+VSD of M7, out at 2.5 V    0.63 V (ss_hot)     0.90 V (ff_cold)
+VDS of M8P                 12 mV (ff_cold)     21 mV (ss_hot)
+=========================  ==================  ===================
+
+M8P sits in triode inside the mirror loop at every output, so the two halves are not matched in operating point.
 
 Moving from the first sizing
 ----------------------------
@@ -135,7 +222,7 @@ The wider M4 to M11 give the swing and the gain at the swing ends more room, and
 Schematic runs at every corner
 ------------------------------
 
-Each bench was run on the schematic netlist at the five corners with ``signoff sim signoff/fcamp.toml BENCH --schematic --samples 0``.
+Each bench was run on the schematic netlist of commit 67578c4, before the mend of the gain against output level, at the five corners with ``signoff sim signoff/fcamp.toml BENCH --schematic --samples 0``.
 
 =========================  ======  ======  =======  ======  =======  ============
 figure                     tt      ss_hot  ff_cold  sf_hot  fs_cold  limit
@@ -155,7 +242,7 @@ wake.twake_us              0.492   0.494   0.483    0.502   0.470    at most 5
 offset.vos_mv              -0.11   -0.15   -0.10    -0.19   -0.07    (systematic)
 =========================  ======  ======  =======  ======  =======  ============
 
-The same ac runs at 1.5 V and 3.5 V of common mode, at -40 C and 125 C on every corner (the row gbw_cm_ends), give GB of at least 11.1 MHz. Their gain falls to between 67.2 dB and 70.6 dB at a 3.5 V output, where M7P leaves saturation, and to between 77.9 dB and 80.9 dB at 1.5 V, where M9P does. Neither is a row of the specification, whose gain row is at 2.5 V.
+The same ac runs at 1.5 V and 3.5 V of common mode, at -40 C and 125 C on every corner (the row gbw_cm_ends), give GB of at least 11.1 MHz. Their gain falls to between 67.2 dB and 70.6 dB at a 3.5 V output, where M7P leaves saturation, and to between 77.9 dB and 80.9 dB at 1.5 V, where M9P does. These runs led to the own row cross_gain_out and the mend of section Gain against output level.
 
 Design checks
 -------------
@@ -165,16 +252,41 @@ Design checks
 =======  =============  ==============  ============  ============
 corner   M6 rising      M7 falling      sr_rise       sr_fall
 =======  =============  ==============  ============  ============
-tt       32.1 uA        33.3 uA         13.00 V/us    12.36 V/us
-ss_hot   30.9 uA        30.7 uA         12.99 V/us    12.41 V/us
-ff_cold  34.0 uA        35.7 uA         12.91 V/us    12.24 V/us
-sf_hot   32.8 uA        33.4 uA         12.73 V/us    12.17 V/us
-fs_cold  31.4 uA        33.0 uA         13.44 V/us    12.75 V/us
+tt       44.8 uA        44.6 uA         12.95 V/us    12.30 V/us
+ss_hot   44.9 uA        44.2 uA         13.01 V/us    12.42 V/us
+ff_cold  45.4 uA        45.8 uA         12.81 V/us    12.10 V/us
+sf_hot   46.0 uA        45.2 uA         12.76 V/us    12.18 V/us
+fs_cold  43.7 uA        44.0 uA         13.31 V/us    12.59 V/us
 =======  =============  ==============  ============  ============
 
-``tclsh design/fcamp/checks/run.tcl cmrange ss -40 tt 27 ff -40 fs -40 ss 125`` holds a follower at 1.5 V and 3.5 V and prints VDS minus VDS(sat) of M3 and I3 against its value at 2.5 V. At 1.5 V the margin is 0.27 V at ss and -40 C, 0.24 V at fs and -40 C and 0.33 V at tt, with I3 within 5.3% of its mid-range value. fcsize's step 6 sized M3 for 0.24 V at ss and -40 C. These two checks are not re-simulated by signoff. The slew rows are.
+The cascodes keep about 15 uA more than the hand figure, because the pb1 mirror gives M4 and M5 about 10% more than 160 uA (section Hand figures against simulation).
+
+``tclsh design/fcamp/checks/run.tcl cmrange ss -40 tt 27 ff -40 fs -40 ss 125`` holds a follower at 1.5 V and 3.5 V and prints VDS minus VDS(sat) of M3 and I3 against its value at 2.5 V. At 1.5 V the margin is 0.28 V at ss and -40 C, 0.25 V at fs and -40 C and 0.34 V at tt, with I3 within 7.2% of its mid-range value. fcsize's step 6 sized M3 for 0.24 V at ss and -40 C. These two checks run on the schematic netlist in the kit's hs compatibility mode, as signoff's runs do, and are not re-simulated by signoff. The slew rows are.
 
 Sign-off
 --------
 
-``signoff run signoff/fcamp.toml`` ended in SIGNOFF PASS with every binding row met on the extracted netlist at the five corners and over 30 mismatch samples, and faults 7 of 7. The tightest figures were GB of 11.79 MHz at ss_hot, GB of 10.77 MHz at fs_cold, 125 C and a 1.5 V common mode, a falling slew rate of 11.12 V/us in the worst mismatch sample and vout_max of 4.603 V at sf_hot. The planted fault half_input_pair_w was caught by spec:gbw at 9.20 MHz. Three stretch rows are missed: gain_swing_low (59.37 dB at sf_hot), gain_swing_high (51.69 dB at sf_hot) and offset_sigma (1.74 mV).
+``signoff run signoff/fcamp.toml`` on commit 78050f7 ended in SIGNOFF PASS, with every binding row and the own rows gbw_cm_ends and cross_gain_out met on the extracted netlist at the five corners and over 30 mismatch samples, and faults 8 of 8. The run took 26 min 20 s of wall time on 8 cores. A single swing run at tt takes 154 s on the extracted netlist of this layout against 92 s on that of commit 7bcdd4f (the same deck, two runs in parallel on an idle machine), and the swing bench now also runs at 4.5 V and 5.5 V for cross_gain_out, so the swing bench is most of the time.
+
+The rows that moved, worst corner or sample, against the run on commit 67578c4:
+
+==========================  =========================  ==========================  ==========
+row                         commit 67578c4             commit 78050f7               limit
+==========================  =========================  ==========================  ==========
+gain                        103.8 dB, ss_hot           101.6 dB, ss_hot            66
+gbw                         11.79 MHz, ss_hot          11.85 MHz, ss_hot           10
+gbw_cm_ends                 10.77 MHz                  10.93 MHz                   10
+pm                          77.01 degrees, ff_cold     75.55 degrees, ff_cold      60
+slew_fall_mc                11.12 V/us                 11.27 V/us                  10
+slew_rise_mc                11.36 V/us                 11.82 V/us                  10
+swing_low                   0.354 V, ss_hot            0.353 V, ss_hot             at most 0.5
+swing_high                  4.603 V, sf_hot            4.617 V, ss_hot             4.5
+supply_current              0.422 mA                   0.421 mA, sf_hot            at most 1
+wakeup                      0.554 us                   0.655 us, sf_hot            at most 5
+cross_gain_out              not a row                  71.16 dB, ff_cold, 5.5 V    66
+gain_swing_low (stretch)    59.37 dB, sf_hot           58.88 dB, ss_hot            66
+gain_swing_high (stretch)   51.69 dB, sf_hot           57.15 dB, sf_hot            66
+area                        20,478 um2                 30,530 um2
+==========================  =========================  ==========================  ==========
+
+The phase margin fell by 1.5 degrees and wake-up by 0.1 us. Both move the way the larger M4 and M5 would move them (more drain capacitance at the folding nodes, twice the gate area on pb1), though no run separates the causes. The area grew by half, mostly from M4 and M5 and their replicas MB3, MB6, MB8 and MB12, which all have L = 2 um. The planted fault half_input_pair_w was caught by spec:gbw at 9.25 MHz at ss_hot. Three stretch rows are missed and listed in ``signoff/pending``: gain_swing_low (58.88 dB at ss_hot), gain_swing_high (57.15 dB at sf_hot) and offset_sigma (2.09 mV over the 30 samples of the run).

@@ -4,7 +4,7 @@ lay::generate {
     # nmos, from the bottom
     lay::row mirror n {MB11 MB10 MB14 MB15 | M10+M11 | MPD3 MPD2 MPD4 MPD5 MPD6}
     lay::row cascode n {M8P+M9P/2 | M8+M9 | M8P+M9P}
-    lay::row input n {MB16 MB2 M3/2 | M1+M2 | MB1 M3 MB5}
+    lay::row input n {MB16 MB2 MB5 | M1+M2 | M3/2 MB1 M3}
 
     # pmos
     lay::row source p {M4+M5/2}

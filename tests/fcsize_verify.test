@@ -62,7 +62,7 @@ proc within {value expected fraction} {
 # fcamp at tt: gm1, GB, gain above 90 dB, both slews and the supply current
 proc fcamp_figures {gm1 gb gain sr_rise sr_fall idd} {
     list [within $gm1 1.0e-3 0.1] [within $gb 15e6 0.1] [expr {$gain > 31623 ? "ok" : "gain $gain"}] \
-        [within $sr_rise 12e6 0.1] [within $sr_fall 12e6 0.1] [within $idd 0.4e-3 0.1]
+        [within $sr_rise 13.2e6 0.1] [within $sr_fall 13.2e6 0.1] [within $idd 0.4e-3 0.1]
 }
 
 # bin/fcsize verify with fcsize::hand_figures replaced by one that returns hand

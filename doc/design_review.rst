@@ -1,7 +1,7 @@
 Design review of fcamp
 ======================
 
-The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), and the findings of the review of the first signed-off fcamp that this project has taken up (R13 and R17). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13, R14 and R17), and those of the review of the fcsize sizing (R18 and R19). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
-     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 11.85 MHz and the fault gives 9.25 MHz (commit 78050f7).
+     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 12.03 MHz and the fault gives 9.25 MHz (commit 37a442b).
      - the half_input_pair_w fault entry and the rebuilt entry of signoff/fcamp.toml
    * - R10
      - medium
@@ -70,7 +70,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
    * - R12
      - low
      - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
-     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 101.6 dB at ss_hot (commit 78050f7), so the 5000 V/V stretch row is met. The re-sizing by fcsize sizes M6 to M11 at I4, as the reference does, which enlarged M8 to M11 and brought the offset sigma from 2.86 mV to 1.74 mV, still above 1 mV.
+     - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 101.6 dB at ss_hot (commit 78050f7), so the 5000 V/V stretch row is met. The offset sigma is about 2.4 mV over 300 samples at tt, on the first sizing and on fcsize's alike (2.49 mV and 2.37 mV on the schematic, seed 3001). The fall from 2.86 mV to 1.74 mV that an earlier version of this row gave was over the same 30 samples and is chance (R18).
      - stretch rows gain_stretch (met) and offset_sigma (missed, listed in signoff/pending)
    * - S1
      - medium
@@ -85,15 +85,30 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
    * - S3
      - medium
      - Step 6 with typical VGS1 leaves M3 without margin at a 1.5 V common mode at ss and -40 C.
-     - M3 is 13 units of the bias diode with a saturation voltage of about 0.11 V, which leaves 0.28 V of margin at ss and -40 C.
+     - M3 is 14 units of the bias diode, sized by step 6 for 0.24 V of margin at ss and -40 C. The schematic of commit a801b6d keeps 0.28 V there and 0.25 V at fs and -40 C.
      - ``tclsh design/fcamp/checks/run.tcl cmrange ss -40``, and the own row gbw_cm_ends of signoff/fcamp.toml at 1.5 V and 3.5 V, -40 C and 125 C
    * - R13
      - high
      - The gain row was read only at an output of 2.5 V, inside the window where both protection cascodes are saturated. On the extracted netlist of commit 7bcdd4f at ss_hot, the gain was 67.1 dB at 3.5 V, 62.3 dB at 4.0 V and 52.0 dB at 4.5 V, because M7P left saturation above about 3.0 V and the double cascode that remained was limited by M4 and M5 at L = 1 um and a VSD near 0.23 V.
      - M4 and M5 at L = 2 um (gds/ID at 0.3 V falls from 0.296 to 0.134 1/V at tt), pb3 raised from 1.7 V to 2.6 V so that M7P stays saturated to about vdd - 1.3 V, and nb3 raised from 2.95 V to 3.4 V so that M9P takes about 2.5 V at an output of 4.5 V. fcsize reads gds/ID at L = 2 um from a second extraction. The swing bench follows {vdd} and prints the gain at 1.0 V, 1.5 V, vdd - 1.5 V and vdd - 1.0 V.
      - own row cross_gain_out of signoff/fcamp.toml at vdd of 4.5 V, 5.0 V and 5.5 V, tests/swing.test at two supplies, and the tables of gain against output level in doc/fcamp_sizing.rst
+   * - R14
+     - medium
+     - The tail was a mirror of one 8.24/1 diode (MB1) beside M3. Over 30 samples at tt the falling slew had a sigma of 0.46 V/us and GB a sigma of 2.5% that tracked it, and mismatch ran only at tt.
+     - The study ``study/tail.toml`` (300 samples at tt, seed 2001, commit 969e810) named the VT of MB1 as the shared cause: v(nb1) explains 93% of the variance of the tail current, and the tail current 97% of that of GB. Every tail unit is now 18.10/2 (``l_tail`` of 2 um), MB1 sits at the centre of M3 with seven units on either side and a dummy at each end, and the tail is 14 units. The tail current's sigma fell from 3.63% to 1.66% and the falling slew's from 0.456 to 0.240 V/us over the same 300 samples (commit a801b6d).
+     - own rows cross_gain_mc_slow, cross_gbw_mc_slow, cross_pm_mc_slow, cross_slew_rise_mc_slow and cross_slew_fall_mc_slow (30 samples at ss_hot and fs_cold), and section Tail current over mismatch of doc/fcamp_sizing.rst
    * - R17
      - low
      - The plan said that M9P holds itself near or below 2.3 V and that the twin cascodes keep the halves matched. M9P took about 2.8 V at a 4.5 V output, and M8P sits in triode inside the mirror loop.
      - The plan's text was corrected. This project's documents make neither claim, and doc/fcamp_sizing.rst gives the drops across the protection cascodes of the mended circuit.
      - ``tclsh design/fcamp/checks/run.tcl -netlist build/extracted/fcamp.spice protect tt 27 ss 125 ff -40 sf 125 fs -40`` (M9P takes 2.28 V to 2.65 V at a 4.5 V output, M8P 12 mV to 21 mV), tabled in doc/fcamp_sizing.rst
+   * - R18
+     - medium
+     - The docs said that the re-sizing brought the offset sigma from 2.86 mV to 1.74 mV, both over the same 30 samples, where a sigma has a relative standard error of about 13%.
+     - Every offset sigma in the docs gives its sample count. On the schematic at tt, 300 samples on seed 3001 give 2.49 mV for the first sizing (commit 51f2606) and 2.37 mV for fcsize's (commit 7bcdd4f), so the re-sizing made no change that can be seen. The attempts on the offset are judged on at least 200 samples of their own run, beside a hand figure from the input pair and the current sources.
+     - section Offset of doc/fcamp_sizing.rst, stretch row offset_sigma (listed in signoff/pending)
+   * - R19
+     - low
+     - The falling slew kept 4.6% at three sigma at tt, and no sample failed, so a row that every sample must hold would not show a further loss of margin.
+     - Rows on the mean less three sigma at tt, ss_hot and fs_cold, at least 11 V/us and 11 MHz, 10% over the limits.
+     - own rows cross_slew_rise_3sigma, cross_slew_fall_3sigma and cross_gbw_3sigma of signoff/fcamp.toml

@@ -3,7 +3,7 @@ Sizing of fcamp
 
 Every size of fcamp comes from ``specs/fcamp.spec`` through fcsize in its sky130 mode (doc/fcsize.rst). fcsize runs the nine steps of the reference (Design Approach for the Folded-Cascode Op Amp) on square-law constants extracted from the kit's models, sizes the bias network, the protection cascodes and the power-down switches from the same currents, and writes W, L and nf into the schematic. ``make sizing`` draws the schematic into ``build/sizing/fcamp.sch`` and sizes it there, and the [[rebuilt]] entry of ``signoff/fcamp.toml`` holds the committed ``design/fcamp/fcamp.sch`` equal to it. The netlist and the layout are built from the committed schematic, so a fault planted in it reaches both. fcsize's report is written to ``build/sizing/fcamp.txt``.
 
-Unless another run is named, the figures below come from runs on commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes to hold the gain away from mid-rail (section Gain against output level). The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize, before that change.
+Each figure names its commit. The steps, the device sizes and the hand figures are from commit a801b6d, which made the tail 14 units at L = 2 um (section Tail current over mismatch). The section Gain against output level is from commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes. The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize.
 
 Schematic
 ---------
@@ -43,15 +43,15 @@ Steps
 =====  =====================================  =================================================================
 step   relation and target                    result
 =====  =====================================  =================================================================
-1      I3 = SR CL, SR target 13 V/us          I3 = 130 uA, 13 units of ibias
-2      I4 = I5 = 1.23 I3                      I4 = 160 uA, 95 uA in each cascode branch
-3      VSD(sat) of 0.13 V at I4               S4 to S7 = 533
-4      VDS(sat) of 0.11 V at I4               S8 to S11 = 321
-5      GB target 15 MHz at tt                 gm1 = 942 uS, S1 = 82.9
-6      Vin(min) = 1.5 V at ss and -40 C       VT1 = 1.011 V at the tail's VSB of 0.378 V, S3 = 107 with 0.24 V of margin
-7      Vin(max) = 3.5 V                       S4 of at least 1.8, so step 3 sets S4
-8      gain at an output of 2.5 V             R up 1,076 Mohm, R down 1,840 Mohm, Avd = 438,000 V/V (112.8 dB)
-9      supply current                         0.380 mA, 1.90 mW, reference branches and ibias included
+1      I3 = SR CL, SR target 14 V/us          I3 = 140 uA, 14 units of ibias
+2      I4 = I5 = 1.23 I3                      I4 = 172 uA, 102 uA in each cascode branch
+3      VSD(sat) of 0.13 V at I4               S4 to S7 = 575
+4      VDS(sat) of 0.11 V at I4               S8 to S11 = 345
+5      GB target 15 MHz at tt                 gm1 = 942 uS, S1 = 77.0
+6      Vin(min) = 1.5 V at ss and -40 C       VT1 = 1.008 V at the tail's VSB of 0.372 V, S3 = 127 with 0.24 V of margin
+7      Vin(max) = 3.5 V                       S4 of at least 1.9, so step 3 sets S4
+8      gain at an output of 2.5 V             R up 999 Mohm, R down 1,709 Mohm, Avd = 406,600 V/V (112.2 dB)
+9      supply current                         0.404 mA, 2.02 mW, reference branches and ibias included
 =====  =====================================  =================================================================
 
 The saturation voltages of steps 3 and 4 are below the reference's half-headroom split because the 0.5 V at each rail must hold at ss and 125 C. fcsize sizes M6 to M11 for the whole of I4, which they carry while slewing, as the reference does. The first sizing had sized them at I6 and had made M6 and M7 half as wide and M8 to M11 less than half. The GB target of 15 MHz puts GB at ss_hot near the middle of the plan's window of 11 MHz to 13 MHz. fcsize prints 11.54 MHz for the pair as sized and 8.16 MHz with half its W.
@@ -64,15 +64,16 @@ Every length is 1 um unless given. The table is fcsize's report.
 ===========  ======  ==============  ==========  ==================================================================
 device       type    W (um)          nf          basis
 ===========  ======  ==============  ==========  ==================================================================
-M1, M2       nfet    82.88           4           step 5
-M3           nfet    107.12          13          step 6, 13 units of MB1
-M4, M5       pfet    1067, L 2       44          step 3, at L = 2 um for the gain near the upper rail
-M6, M7       pfet    533.5           22          step 3
-M8 to M11    nfet    320.6           14          step 4
-M6P, M7P     pfet    202.6           10          triode drop of 12 mV at an output of 4.74 V, pb3 at 2.6 V
-M8P, M9P     nfet    40.76           2           triode drop of 12 mV at an output of 0.22 V, nb3 at 3.4 V
-MB1          nfet    8.24            1           the ibias diode, one tail unit
-MB2, MB5     nfet    16.48, 8.24     2, 1        sinks of the pb1 and pb2 branches
+M1, M2       nfet    76.96           4           step 5
+M3           nfet    253.4, L 2      14          step 6, 14 units of MB1
+M4, M5       pfet    1149.08, L 2    46          step 3, at L = 2 um for the gain near the upper rail
+M6, M7       pfet    574.56          24          step 3
+M8 to M11    nfet    345.24          14          step 4
+M6P, M7P     pfet    218.2           10          triode drop of 12 mV at an output of 4.74 V, pb3 at 2.6 V
+M8P, M9P     nfet    43.88           2           triode drop of 12 mV at an output of 0.22 V, nb3 at 3.4 V
+MB1          nfet    18.10, L 2      1           the ibias diode, one tail unit, at the centre of M3
+MB2, MB5     nfet    36.20, 18.10,   2, 1        sinks of the pb1 and pb2 branches
+                     L 2
 MB3, MB4     pfet    133.44 L 2,     6, 5        M4 and M6 at 20 uA, the cascoded pb1 reference
                      112.45
 MB6          pfet    11.39, L 2      1           M4 at 10 uA, 5.9 times narrower, for 0.23 V across M4 and M5
@@ -84,7 +85,7 @@ MB11         nfet    3.04            1           M10 at 10 uA, 11.1 times narrow
 MB12, MB13   pfet    33.36 L 2,      2, 2        M4 and M6 at 5 uA, source of the nb3 stack
                      28.10
 MB14, MB15   nfet    3.61, L 16      1           two diodes for nb3 = 3.40 V
-MB16         nfet    8.24, L 2       1           one unit of MB1 at twice its length, the 5 uA sink for pb3
+MB16         nfet    18.10, L 4      1           one unit of MB1 at twice its length, the 5 uA sink for pb3
 MB17, MB18   pfet    63.69, L 2      3           two diodes for pb3 = 2.60 V
 MPD1         pfet    2.32, L 0.5     1           pd inverter, KP'n / KP'p times MPD2
 MPD2 to 9    both    1, L 0.5        1           pd inverter, series switch MPD3 and the clamps
@@ -98,20 +99,20 @@ Hand figures against simulation
 ==================  =====================  =====================  ================
 figure              hand                   simulated              ratio or error
 ==================  =====================  =====================  ================
-gm1                 942.5 uS               1,024 uS               1.086
-GB                  15.00 MHz              15.81 MHz              1.054
-gain                438,000 V/V            434,400 V/V            0.992
-slew rate, rising   13.00 V/us             12.95 V/us             0.996
-slew rate, falling  13.00 V/us             12.30 V/us             0.946
-supply current      379.8 uA               417.7 uA               1.100
-nb1, pb1, pb2       0.920, 3.908, 3.639 V  0.925, 3.870, 3.641 V  within 38 mV
-fr, sr              4.770, 0.210 V         4.791, 0.182 V         within 28 mV
-nb2, mg, tail       1.118, 0.833, 1.237 V  1.087, 0.844, 1.243 V  within 31 mV
-nb3, pb3            3.400, 2.600 V         3.507, 2.575 V         +107 mV, -25 mV
-mr, cr              1.890, 3.999 V         1.983, 3.996 V         +93 mV, -4 mV
+gm1                 942.5 uS               1,043 uS               1.107
+GB                  15.00 MHz              16.06 MHz              1.070
+gain                406,600 V/V            489,100 V/V            1.203
+slew rate, rising   14.00 V/us             14.04 V/us             1.003
+slew rate, falling  14.00 V/us             12.44 V/us             0.889
+supply current      404.4 uA               416.2 uA               1.029
+nb1, pb1, pb2       0.912, 3.908, 3.639 V  0.923, 3.875, 3.653 V  within 33 mV
+fr, sr              4.770, 0.210 V         4.795, 0.179 V         within 31 mV
+nb2, mg, tail       1.118, 0.833, 1.229 V  1.077, 0.837, 1.236 V  within 41 mV
+nb3, pb3            3.400, 2.600 V         3.450, 2.564 V         +50 mV, -36 mV
+mr, cr              1.890, 3.999 V         1.945, 3.980 V         +55 mV, -19 mV
 ==================  =====================  =====================  ================
 
-Every pair is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The loosest is nb3. Its two diodes run at about 0.7 V of overdrive, far above the fit window, where the square law overstates the current, and they carry 5.56 uA rather than 5 uA because the pb1 mirror copies about 10% more than its ratio (at the operating point of the schematic netlist at tt as a follower at 2.5 V, M4 carries 176.6 uA against 159.9 uA). The stack therefore settles 0.11 V above its target, and M9P's source node mr follows it. The diodes are 16 um long, so that their width of 3.6 um stays clear of the narrow-width shift of VT. At 4 um and 0.9 um wide the same stack settled 0.16 V high in ``fcsize verify``. The supply current is 10% above the hand figure for the same reason as the stack current. ``tests/fcsize_verify.test`` runs the same comparison in CI.
+The table is from commit a801b6d. Every pair is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The loosest node is mr, which follows nb3. The nb3 diodes run at about 0.7 V of overdrive, far above the fit window, where the square law overstates the current. They are 16 um long, so that their width of 3.6 um stays clear of the narrow-width shift of VT. At 4 um and 0.9 um wide the same stack settled 0.16 V high. On commit 78050f7, with MB2 at L = 1 um, the pb1 mirror gave M4 176.6 uA against 159.9 uA designed (10% more), and nb3 sat 0.107 V above its target. With the tail unit at L = 2 um, MB2 has that length too, and M4 carries 177.4 uA against 172.2 uA (3% more, the nominal tt run of section Tail current over mismatch), and nb3 sits 50 mV above its target. No run separates the length of MB2 from the other changes of that commit. The falling slew is 11% under I3 / CL, against 5% on commit 78050f7, so the 10 uA added to the tail shows more in the rising slew than in the falling one. ``tests/fcsize_verify.test`` runs the same comparison in CI.
 
 Gain against output level
 -------------------------
@@ -193,6 +194,69 @@ VDS of M8P                 12 mV (ff_cold)     21 mV (ss_hot)
 
 M8P sits in triode inside the mirror loop at every output, so the two halves are not matched in operating point.
 
+Tail current over mismatch
+--------------------------
+
+The tail M3 mirrors the ibias diode MB1, and MB1 also sets nb1 for MB2 (the pb1 reference, and so M4 and M5), MB5 (pb2) and MB16 (pb3). A shift of VT in MB1 therefore moves the tail current, the folding currents and the cascode gates together. The kit draws the VT of every device from a normal distribution of sigma A / sqrt(W L), W being the whole width, with A = 8.2 mV um for nfet_g5v0d10v5 and 12.0 mV um for pfet_g5v0d10v5. The current ratio of the mirror then has a sigma of about (gm/ID) sqrt(sigma_MB1^2 + sigma_M3^2).
+
+On commit 969e810 MB1 was one 8.24/1 unit beside M3 (13 units). Its sigma of 2.86 mV against 0.79 mV for M3, at a gm/ID of 12.1 1/V, gives 3.6% of tail current by hand. The study configuration ``study/tail.toml`` adds the deck ``study/tail.spice``, which prints v(nb1), the drain currents of M3 and M4 and gm/ID of M3 at the operating point of a follower at 2.5 V. It was run with the slew and ac benches on the same 300 samples at tt, on a seed that the project's rows do not use:
+
+``signoff sim study/tail.toml tail slew ac --schematic --corner tt --samples 300 --seed 2001``
+
+``tclsh study/correlate.tcl build/signoff/tail/spec/values.csv ROW ROW -corner tt`` pairs two rows by sample and prints their means, sigmas and correlation:
+
+==============================  ======================  ======================
+figure, 300 samples at tt       commit 969e810          commit a801b6d
+==============================  ======================  ======================
+MB1, M3                         8.24/1, 13 units        18.10/2, 14 units
+v(nb1), sigma                   2.87 mV                 1.38 mV
+tail current, mean and sigma    131.6 uA, 3.63%         140.2 uA, 1.66%
+tail current, hand sigma        3.6%                    1.6%
+r of tail current and v(nb1)    0.967                   0.969
+sr_fall, mean and sigma         12.25, 0.456 V/us       12.42, 0.240 V/us
+sr_rise, mean and sigma         12.88, 0.479 V/us       14.00, 0.283 V/us
+GB, mean and sigma              15.75, 0.408 MHz        16.03, 0.192 MHz
+r of GB and tail current        0.987                   0.947
+r of sr_rise and tail current   0.982                   0.923
+r of sr_fall and tail current   0.935                   0.790
+==============================  ======================  ======================
+
+On commit 969e810 the sigma of v(nb1) equals the VT sigma of MB1 (the diode carries the fixed ibias), v(nb1) explains 93% of the variance of the tail current (r = 0.967), and the tail current explains 97% of the variance of GB and 87% of that of the falling slew. Four of the five lowest samples of GB are among the five lowest of the tail current. The shared cause of the low samples is the VT of MB1.
+
+The mend makes every tail unit 18.10/2 (``l_tail`` of 2 um, through fcsize) and places MB1 at the centre of M3, with seven units of M3 on either side and a dummy at each end of the row (``layout/fcamp.tcl``, row input). MB1 now has 36.2 um2 and a sigma of 1.36 mV. The tail is 14 units (``slew_target`` of 14 V/us), which adds 10 uA of room for mismatch and makes the centred pattern symmetric. The sigma of the tail current fell from 3.63% to 1.66%, close to the hand figure, and the sigmas of both slews and of GB fell by about half. M4 and M5 carry about the same current as before (177.4 uA against 176.6 uA at tt), because the pb1 mirror copies closer to its ratio, so the supply current of the schematic at tt is 416.2 uA against 417.7 uA (``fcsize verify``).
+
+signoff/fcamp.toml holds the cases as own rows on the extracted netlist, over the project's 30 samples:
+
+=========================  ======================================  ==================  ==============
+row                        figure                                  corners             limit
+=========================  ======================================  ==================  ==============
+cross_gain_mc_slow         ac.gain_db, every sample                ss_hot, fs_cold     at least 66 dB
+cross_gbw_mc_slow          ac.gbw_mhz, every sample                ss_hot, fs_cold     at least 10 MHz
+cross_pm_mc_slow           ac.pm_deg, every sample                 ss_hot, fs_cold     at least 60 degrees
+cross_slew_rise_mc_slow    slew.sr_rise, every sample              ss_hot, fs_cold     at least 10 V/us
+cross_slew_fall_mc_slow    slew.sr_fall, every sample              ss_hot, fs_cold     at least 10 V/us
+cross_gbw_3sigma           ac.gbw_mhz, mean less three sigma       tt, ss_hot, fs_cold at least 11 MHz
+cross_slew_rise_3sigma     slew.sr_rise, mean less three sigma     tt, ss_hot, fs_cold at least 11 V/us
+cross_slew_fall_3sigma     slew.sr_fall, mean less three sigma     tt, ss_hot, fs_cold at least 11 V/us
+=========================  ======================================  ==================  ==============
+
+``signoff run signoff/fcamp.toml`` on commit 37a442b met every one of them on the extracted netlist:
+
+=========================  =======================================
+row                        worst figure
+=========================  =======================================
+cross_gain_mc_slow         102.6 dB, ss_hot sample 15
+cross_gbw_mc_slow          11.74 MHz, ss_hot sample 10
+cross_pm_mc_slow           73.80 degrees, fs_cold sample 24
+cross_slew_rise_mc_slow    13.15 V/us, fs_cold sample 10
+cross_slew_fall_mc_slow    11.41 V/us, fs_cold sample 10
+cross_gbw_3sigma           11.69 MHz, ss_hot
+cross_slew_rise_3sigma     12.85 V/us, fs_cold
+cross_slew_fall_3sigma     11.15 V/us, fs_cold
+=========================  =======================================
+
+The falling slew at fs_cold keeps the least room, 1.4% over the 11 V/us of its 3sigma row. Sample 10 is the lowest of GB and of both slews at tt, ss_hot and fs_cold, and sample 17 the next. Sample 10 also draws the least supply current at tt, so the remaining shared cause is again in the bias. The 300-sample study above puts 62% of the variance of the falling slew on the tail current after the mend (r = 0.790).
+
 Moving from the first sizing
 ----------------------------
 
@@ -213,11 +277,11 @@ wakeup                      0.435 us                   0.554 us                a
 gain                        103.1 dB, ss_hot           103.8 dB, ss_hot        66
 gain_swing_low (stretch)    53.99 dB, sf_hot           59.37 dB, sf_hot        66
 gain_swing_high (stretch)   47.73 dB, sf_hot           51.69 dB, sf_hot        66
-offset_sigma (stretch)      2.86 mV                    1.74 mV                 at most 1
+offset_sigma (stretch)      2.86 mV, 30 samples        1.74 mV, 30 samples     at most 1
 area                        12,988 um2                 20,478 um2
 ==========================  =========================  ======================  ==========
 
-The wider M4 to M11 give the swing and the gain at the swing ends more room, and the larger M10 and M11 cut the offset sigma. They also add capacitance at the folding and mirror nodes, so the phase margin fell by 3.5 degrees. The supply current rose by 16 uA. The half-width fault gives 9.20 MHz at ss_hot, against 8.70 MHz before. It is still caught by spec:gbw. Wake-up is slower because pb1 and pb2 drive wider gates.
+The wider M4 to M11 give the swing and the gain at the swing ends more room. The fall of the offset sigma in the table is chance. Both figures are over the same 30 samples, where a sigma has a relative standard error of about 13%. On the schematic netlists at tt, 300 samples on seed 3001 give 2.49 mV for the first sizing (commit 51f2606) and 2.37 mV for fcsize's (commit 7bcdd4f), a difference of 5% against a standard error of about 4% for each (``signoff sim signoff/fcamp.toml offset --schematic --corner tt --samples 300 --seed 3001`` on each commit). The same command with the project's 30 samples gives 2.34 mV and 2.22 mV. signoff renumbers the devices of an extracted netlist, which is the likely reason that the same seeds give other figures there. No run has tested that. They also add capacitance at the folding and mirror nodes, so the phase margin fell by 3.5 degrees. The supply current rose by 16 uA. The half-width fault gives 9.20 MHz at ss_hot, against 8.70 MHz before. It is still caught by spec:gbw. Wake-up is slower because pb1 and pb2 drive wider gates.
 
 Schematic runs at every corner
 ------------------------------
@@ -247,46 +311,64 @@ The same ac runs at 1.5 V and 3.5 V of common mode, at -40 C and 125 C on every 
 Design checks
 -------------
 
-``tclsh design/fcamp/checks/run.tcl cascode`` runs a follower step of 1.5 V to 3.5 V at the five corners and prints the current of the starved cascode (M6 on the rising edge, M7 on the falling edge) when the output crosses 2.5 V. The hand figure is I4 - I3 = 30 uA.
+``tclsh design/fcamp/checks/run.tcl cascode`` runs a follower step of 1.5 V to 3.5 V at the five corners and prints the current of the starved cascode (M6 on the rising edge, M7 on the falling edge) when the output crosses 2.5 V. The hand figure is I4 - I3 = 32 uA. On commit a801b6d:
 
 =======  =============  ==============  ============  ============
 corner   M6 rising      M7 falling      sr_rise       sr_fall
 =======  =============  ==============  ============  ============
-tt       44.8 uA        44.6 uA         12.95 V/us    12.30 V/us
-ss_hot   44.9 uA        44.2 uA         13.01 V/us    12.42 V/us
-ff_cold  45.4 uA        45.8 uA         12.81 V/us    12.10 V/us
-sf_hot   46.0 uA        45.2 uA         12.76 V/us    12.18 V/us
-fs_cold  43.7 uA        44.0 uA         13.31 V/us    12.59 V/us
+tt       50.0 uA        37.6 uA         14.04 V/us    12.44 V/us
+ss_hot   49.9 uA        38.8 uA         14.12 V/us    12.50 V/us
+ff_cold  49.4 uA        37.1 uA         13.88 V/us    12.33 V/us
+sf_hot   50.4 uA        38.9 uA         14.01 V/us    12.36 V/us
+fs_cold  48.9 uA        36.7 uA         14.11 V/us    12.56 V/us
 =======  =============  ==============  ============  ============
 
-The cascodes keep about 15 uA more than the hand figure, because the pb1 mirror gives M4 and M5 about 10% more than 160 uA (section Hand figures against simulation).
+M4 and M5 carry about 3% more than 172 uA (section Hand figures against simulation), which accounts for about 5 uA of the excess over the hand figure. On commit 78050f7, with 13 tail units, both cascodes kept 43.7 uA to 46.0 uA against a hand figure of 30 uA. The two edges differ by about 12 uA.
 
-``tclsh design/fcamp/checks/run.tcl cmrange ss -40 tt 27 ff -40 fs -40 ss 125`` holds a follower at 1.5 V and 3.5 V and prints VDS minus VDS(sat) of M3 and I3 against its value at 2.5 V. At 1.5 V the margin is 0.28 V at ss and -40 C, 0.25 V at fs and -40 C and 0.34 V at tt, with I3 within 7.2% of its mid-range value. fcsize's step 6 sized M3 for 0.24 V at ss and -40 C. These two checks run on the schematic netlist in the kit's hs compatibility mode, as signoff's runs do, and are not re-simulated by signoff. The slew rows are.
+The same check prints the dip of the tail current at the middle of the falling edge, against its value settled before the edge, and the dip of nb1. While the output falls, the tail node follows it at about 12 V/us, and the gate-to-drain capacitance of M3 pulls nb1 down, which MB1 can only restore at its own gm (about 117 uS). The dip read from nb1 through gm3 accounts for 94% to 95% of the simulated one:
+
+=======  ================  =============  ==================
+corner   I3 dip, falling   nb1 dip        gm3 times nb1 dip
+=======  ================  =============  ==================
+tt       11.7 uA           6.76 mV        11.1 uA
+ss_hot   11.2 uA           8.22 mV        10.5 uA
+ff_cold  12.2 uA           5.67 mV        11.6 uA
+sf_hot   11.3 uA           8.39 mV        10.8 uA
+fs_cold  12.3 uA           5.62 mV        11.5 uA
+=======  ================  =============  ==================
+
+The dip is why the falling slew falls shorter of I3 / CL than the rising one. On the netlist of commit 969e810 the same check at tt gives a dip of 8.6 uA, of which nb1 explains 4.4 uA. The rest is likely the falling VDS of M3 at L = 1 um, which no run has separated. The wider and longer M3 of the mend moved the larger part of the dip to nb1, and the falling slew's shortfall against I3 / CL grew from 5% to 11%. A capacitor on nb1 would have to hold it through the whole edge, about 20 pF against the 117 uS of MB1, so none is fitted. The 3sigma rows hold with this dip.
+
+``tclsh design/fcamp/checks/run.tcl cmrange ss -40 tt 27 ff -40 fs -40 ss 125`` holds a follower at 1.5 V and 3.5 V and prints VDS minus VDS(sat) of M3 and I3 against its value at 2.5 V. On commit a801b6d the margin at 1.5 V is 0.28 V at ss and -40 C, 0.25 V at fs and -40 C and 0.33 V at tt, with I3 within 2.2% of its mid-range value (7.2% on commit 78050f7, with M3 at L = 1 um). fcsize's step 6 sized M3 for 0.24 V at ss and -40 C. These two checks run on the schematic netlist in the kit's hs compatibility mode, as signoff's runs do, and are not re-simulated by signoff. The slew rows are.
 
 Sign-off
 --------
 
-``signoff run signoff/fcamp.toml`` on commit 78050f7 ended in SIGNOFF PASS, with every binding row and the own rows gbw_cm_ends and cross_gain_out met on the extracted netlist at the five corners and over 30 mismatch samples, and faults 8 of 8. The run took 26 min 20 s of wall time on 8 cores. A single swing run at tt takes 154 s on the extracted netlist of this layout against 92 s on that of commit 7bcdd4f (the same deck, two runs in parallel on an idle machine), and the swing bench now also runs at 4.5 V and 5.5 V for cross_gain_out, so the swing bench is most of the time.
+``signoff run signoff/fcamp.toml -j 4`` on commit 37a442b ended in SIGNOFF PASS, with every binding row and the own rows gbw_cm_ends, cross_gain_out and the eight rows of section Tail current over mismatch met on the extracted netlist, and faults 8 of 8. It took 58 min 17 s of wall time on four cores while other simulations shared the machine, so it says little of the time in CI, which .ci/run records. The swing bench, with its runs at 4.5 V and 5.5 V for cross_gain_out, is most of the time.
 
-The rows that moved, worst corner or sample, against the run on commit 67578c4:
+The rows that moved, worst corner or sample, against the run on commit 78050f7:
 
-==========================  =========================  ==========================  ==========
-row                         commit 67578c4             commit 78050f7               limit
-==========================  =========================  ==========================  ==========
-gain                        103.8 dB, ss_hot           101.6 dB, ss_hot            66
-gbw                         11.79 MHz, ss_hot          11.85 MHz, ss_hot           10
-gbw_cm_ends                 10.77 MHz                  10.93 MHz                   10
-pm                          77.01 degrees, ff_cold     75.55 degrees, ff_cold      60
-slew_fall_mc                11.12 V/us                 11.27 V/us                  10
-slew_rise_mc                11.36 V/us                 11.82 V/us                  10
-swing_low                   0.354 V, ss_hot            0.353 V, ss_hot             at most 0.5
-swing_high                  4.603 V, sf_hot            4.617 V, ss_hot             4.5
-supply_current              0.422 mA                   0.421 mA, sf_hot            at most 1
-wakeup                      0.554 us                   0.655 us, sf_hot            at most 5
-cross_gain_out              not a row                  71.16 dB, ff_cold, 5.5 V    66
-gain_swing_low (stretch)    59.37 dB, sf_hot           58.88 dB, ss_hot            66
-gain_swing_high (stretch)   51.69 dB, sf_hot           57.15 dB, sf_hot            66
-area                        20,478 um2                 30,530 um2
-==========================  =========================  ==========================  ==========
+==========================  ==========================  ==========================  ==========
+row                         commit 78050f7              commit 37a442b              limit
+==========================  ==========================  ==========================  ==========
+gain                        101.6 dB, ss_hot            105.6 dB, ss_hot            66
+gbw                         11.85 MHz, ss_hot           12.03 MHz, ss_hot           10
+gbw_cm_ends                 10.93 MHz                   11.40 MHz, ss_hot 1.5 V     10
+pm                          75.55 degrees, ff_cold      74.21 degrees, ff_cold      60
+slew_rise                   not listed                  14.11 V/us, fs_cold         10
+slew_fall                   not listed                  11.94 V/us, ff_cold         10
+slew_fall_mc                11.27 V/us                  11.55 V/us, sample 10       10
+slew_rise_mc                11.82 V/us                  13.45 V/us, sample 10       10
+swing_low                   0.353 V, ss_hot             0.344 V, ss_hot             at most 0.5
+swing_high                  4.617 V, ss_hot             4.628 V, ss_hot             4.5
+supply_current              0.421 mA, sf_hot            0.418 mA, ss_hot            at most 1
+supply_current_mc           not listed                  0.437 mA, sample 15         at most 1
+wakeup                      0.655 us, sf_hot            0.847 us, sf_hot            at most 5
+cross_gain_out              71.16 dB, ff_cold, 5.5 V    70.97 dB, ff_cold, 5.5 V    66
+gain_swing_low (stretch)    58.88 dB, ss_hot            59.90 dB, ss_hot            66
+gain_swing_high (stretch)   57.15 dB, sf_hot            58.09 dB, ss_hot            66
+offset_sigma (stretch)      2.09 mV, 30 samples         2.15 mV, 30 samples         at most 1
+area                        30,530 um2                  31,782 um2
+==========================  ==========================  ==========================  ==========
 
-The phase margin fell by 1.5 degrees and wake-up by 0.1 us. Both move the way the larger M4 and M5 would move them (more drain capacitance at the folding nodes, twice the gate area on pb1), though no run separates the causes. The area grew by half, mostly from M4 and M5 and their replicas MB3, MB6, MB8 and MB12, which all have L = 2 um. The planted fault half_input_pair_w was caught by spec:gbw at 9.25 MHz at ss_hot. Three stretch rows are missed and listed in ``signoff/pending``: gain_swing_low (58.88 dB at ss_hot), gain_swing_high (57.15 dB at sf_hot) and offset_sigma (2.09 mV over the 30 samples of the run).
+slew_fall_mc gained 2.5% for 7.7% more tail current, for the reason given under Design checks. Wake-up is 0.19 us slower. The gates on nb1 (M3, MB1, MB2, MB5 and MB16) now have 4.4 times their former area, which would explain it, though no run separates the cause. The planted fault half_input_pair_w was caught by spec:gbw at 9.25 MHz at ss_hot. Three stretch rows are missed and listed in ``signoff/pending``, each under its own row.

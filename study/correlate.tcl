@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # pairs two rows of a signoff spec/values.csv by mismatch sample and prints their
-# correlation and the samples that each puts lowest
+# means and sigmas (n - 1), their correlation and the samples that each puts lowest
 # usage: tclsh study/correlate.tcl VALUES.CSV ROW ROW ?-corner NAME? ?-lowest N?
 
 proc fail {message} {
@@ -121,6 +121,9 @@ foreach sample $low_x {
     }
 }
 puts "samples = $n"
+foreach row [list $first $second] mean [list $mean_x $mean_y] sum [list $sxx $syy] {
+    puts [format "%s: mean = %.5g, sigma = %.4g" $row $mean [expr {sqrt($sum / ($n - 1))}]]
+}
 puts [format "r = %.4f" [expr {$sxy / sqrt($sxx * $syy)}]]
 puts "lowest $count of $first: [join $low_x { }]"
 puts "lowest $count of $second: [join $low_y { }]"

@@ -20,6 +20,12 @@ test study-correlate-hand {r of a small set equals the hand figure 0.5680} -body
     list $status [regexp {samples = 4} $output] [regexp {r = 0\.5680} $output]
 } -result {0 1 1}
 
+test study-mean-sigma {mean and sigma of each row, sigma over n - 1} -body {
+    lassign [correlate $cases/pair.csv a b] status output
+    list [regexp -line {^a: mean = 2\.5, sigma = 1\.291$} $output] \
+        [regexp -line {^b: mean = 3\.625, sigma = 1\.25$} $output]
+} -result {1 1}
+
 test study-correlate-order {the rows taken in either order give the same r} -body {
     lassign [correlate $cases/pair.csv b a] status output
     list $status [regexp {r = 0\.5680} $output]

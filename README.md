@@ -36,6 +36,7 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | design/NAME/ | schematic, symbol and drawing script of each block |
 | benches/ | testbench schematics |
 | layout/ | Magic Tcl layout generators |
+| study/ | study configurations and decks that run outside sign-off, and their analysis scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | sizing report, design review table and datasheets |
 | tests/ | own tests, their inputs (cases/) and planted faults (faults/) |

@@ -69,7 +69,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - .ci/run
    * - R12
      - low
-     - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV against 1 mV.
+     - Mid-rail gain of 70 to 74 dB at L = 1 um missed the 5000 V/V stretch row, and offset sigma was 2.9 mV over 30 samples against 1 mV.
      - With both protection cascodes saturated at mid-rail the output sees a third cascode, and the gain is 101.6 dB at ss_hot (commit 78050f7), so the 5000 V/V stretch row is met. The offset sigma is about 2.4 mV over 300 samples at tt, on the first sizing and on fcsize's alike (2.49 mV and 2.37 mV on the schematic, seed 3001). The fall from 2.86 mV to 1.74 mV that an earlier version of this row gave was over the same 30 samples and is chance (R18).
      - stretch rows gain_stretch (met) and offset_sigma (missed, listed in signoff/pending)
    * - S1
@@ -106,7 +106,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - medium
      - The docs said that the re-sizing brought the offset sigma from 2.86 mV to 1.74 mV, both over the same 30 samples, where a sigma has a relative standard error of about 13%.
      - Every offset sigma in the docs gives its sample count. On the schematic at tt, 300 samples on seed 3001 give 2.49 mV for the first sizing (commit 51f2606) and 2.37 mV for fcsize's (commit 7bcdd4f), so the re-sizing made no change that can be seen. The attempts on the offset are judged on at least 200 samples of their own run, beside a hand figure from the input pair and the current sources.
-     - section Offset of doc/fcamp_sizing.rst, stretch row offset_sigma (listed in signoff/pending)
+     - section Input offset of doc/fcamp_sizing.rst (1.925 mV over 300 samples at tt on seed 1001, commit 37a442b, 0.97 times the hand figure, and three attempts over 200 samples each, the best at 1.025 mV), stretch row offset_sigma (listed in signoff/pending)
    * - R19
      - low
      - The falling slew kept 4.6% at three sigma at tt, and no sample failed, so a row that every sample must hold would not show a further loss of margin.

@@ -3,7 +3,7 @@ Sizing of fcamp
 
 Every size of fcamp comes from ``specs/fcamp.spec`` through fcsize in its sky130 mode (doc/fcsize.rst). fcsize runs the nine steps of the reference (Design Approach for the Folded-Cascode Op Amp) on square-law constants extracted from the kit's models, sizes the bias network, the protection cascodes and the power-down switches from the same currents, and writes W, L and nf into the schematic. ``make sizing`` draws the schematic into ``build/sizing/fcamp.sch`` and sizes it there, and the [[rebuilt]] entry of ``signoff/fcamp.toml`` holds the committed ``design/fcamp/fcamp.sch`` equal to it. The netlist and the layout are built from the committed schematic, so a fault planted in it reaches both. fcsize's report is written to ``build/sizing/fcamp.txt``.
 
-Each figure names its commit. The steps, the device sizes and the hand figures are from commit a801b6d, which made the tail 14 units at L = 2 um (section Tail current over mismatch). The section Gain against output level is from commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes. The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize.
+Each figure names its commit. The steps, the device sizes and the hand figures are from commit a801b6d, which made the tail 14 units at L = 2 um (section Tail current over mismatch). The section Input offset is from commit 37a442b. The section Gain against output level is from commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes. The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize.
 
 Schematic
 ---------
@@ -256,6 +256,133 @@ cross_slew_fall_3sigma     11.15 V/us, fs_cold
 =========================  =======================================
 
 The falling slew at fs_cold keeps the least room, 1.4% over the 11 V/us of its 3sigma row. Sample 10 is the lowest of GB and of both slews at tt, ss_hot and fs_cold, and sample 17 the next. Sample 10 also draws the least supply current at tt, so the remaining shared cause is again in the bias. The 300-sample study above puts 62% of the variance of the falling slew on the tail current after the mend (r = 0.790).
+
+Input offset
+------------
+
+The input offset of fcamp is random. Its mean over the mismatch samples lies within 0.12 mV of zero, and its spread comes from the VT mismatch of three matched pairs: the input pair M1 and M2, the upper current sources M4 and M5, and the mirror M10 and M11. The stretch row offset_sigma asks for a sigma of at most 1 mV over the samples at tt. It gates nothing.
+
+The figures of this section were measured on commit 37a442b (the tail of 14 units at L = 2 um), on the extracted netlist of the layout that ``make -j4`` builds. Sigma is the figure of the summary line that signoff prints for the row, and the mean is taken from the values of the samples in the run's folder. A sigma from n samples has a relative standard error of about 1/sqrt(2n), which is 13% for the 30 samples of the sign-off run, 5.0% for 200 and 4.1% for 300. Every sigma below therefore comes from a run of at least 200 samples with its own seed.
+
+Measured offset
+~~~~~~~~~~~~~~~
+
+::
+
+   signoff sim signoff/fcamp.toml offset --samples 300 --seed 1001 -j 4 --out build/study/offset_base_tt --corner tt
+   signoff sim signoff/fcamp.toml offset --samples 200 --seed 1002 -j 4 --out build/study/offset_base_ss_hot --corner ss_hot
+
+=======  =======  ====  =========  ==========  ===================
+corner   samples  seed  mean (mV)  sigma (mV)  range (mV)
+=======  =======  ====  =========  ==========  ===================
+tt       300      1001  0.036      1.925       -5.32 to 4.64
+ss_hot   200      1002  -0.116     1.897       -4.46 to 4.88
+=======  =======  ====  =========  ==========  ===================
+
+The two corners agree within their standard errors.
+
+Hand figure
+~~~~~~~~~~~
+
+The kit draws the VT of each device with a sigma of A / sqrt(W L), W being the total width and L the length in um. A is 8.2 mV um for nfet_g5v0d10v5 and 12.0 mV um for pfet_g5v0d10v5 (the parameters sw_mm_vth0 of the kit's global models, applied through delvto in each device's subcircuit). The extracted netlist holds every finger as a device with its own draw, which adds up to the current mismatch of one device of the total width. A pair contributes sqrt(2) times the sigma of one of its devices, and a pair of current sources is referred to the input by its gm over gm1. A cascode's VT moves the branch current only through the output conductance of the source below it, so M6 and M7 are referred through gds4/gm1 and M8 and M9 through gds10/gm1.
+
+The gm and gds are those of an operating point of the schematic netlist at tt and 27 C, with the amplifier as a follower at 2.5 V and ngspice in the kit's hs compatibility mode, as the design checks run. The values are gm1 = 1,043 uS, gm4 = 2,209 uS, gm10 = 1,810 uS, gds4 = 50.9 uS and gds10 = 70.7 uS.
+
+==========  ============  ===========  ==================  =============
+pair        W, L (um)     sigma VT     referred by         at the input
+==========  ============  ===========  ==================  =============
+M1, M2      76.96, 1      0.935 mV     1                   1.322 mV
+M4, M5      1149.08, 2    0.250 mV     gm4/gm1 = 2.118     0.750 mV
+M10, M11    345.24, 1     0.441 mV     gm10/gm1 = 1.735    1.083 mV
+M6, M7      574.56, 1     0.501 mV     gds4/gm1 = 0.049    0.035 mV
+M8, M9      345.24, 1     0.441 mV     gds10/gm1 = 0.068   0.042 mV
+total                                                      1.867 mV
+==========  ============  ===========  ==================  =============
+
+The total is the root sum of squares of the terms. It is 0.97 times the 1.925 mV measured at tt. The input pair holds half of the variance, M10 and M11 a third and M4 and M5 a sixth. The four cascodes M6 to M9 add 0.8 uV to the total (1.8660 mV without them), and the protection cascodes, which sit above a cascode, add less.
+
+In the square law, at a fixed current and a fixed W/L, sigma VT falls as 1/L while gm stays, so each term falls as 1/L. At a fixed L, a lower gm/ID gains nothing, because W falls with the square of the overdrive and sigma VT rises as fast as gm falls. The attempts lengthen the two largest terms instead.
+
+Attempts
+~~~~~~~~
+
+Each attempt is commit 37a442b with the keys of ``specs/fcamp.spec`` given in its row, resized by ``make sizing``, copied from ``build/sizing/fcamp.sch`` to ``design/fcamp/fcamp.sch`` and built with ``make -j4``. The three are on the same base. Attempt 3 stacks the first two, because by the hand figure neither reaches 1 mV alone. It also raises ``gb_target`` to 16.4 MHz to recover the gm1 that the longer pair loses, since at L = 2 um and the same W/L, gm1 is 956 uS against 1,043 uS.
+
+========  =========================  ==========  ========  ==================  ======  =============  ==============  =============================
+attempt   change                     area (um2)  C on fl   sigma at tt         hand    least GB       least PM        binding rows
+========  =========================  ==========  ========  ==================  ======  =============  ==============  =============================
+base      none                       31,782      1.906 pF  1.925 mV, 300,      1.867   12.03 MHz,     74.21 degrees,  held
+                                                           seed 1001                   ss_hot         ff_cold
+1         ``l_input`` 2 um           31,782      1.958 pF  1.488 mV, 200,      1.582   11.12 MHz,     74.34 degrees,  held, cross_gbw_3sigma missed
+                                                           seed 1101                   ss_hot         ff_cold
+2         ``l_source_n`` 2 um        56,936      1.905 pF  1.501 mV, 200,      1.605   11.36 MHz,     63.85 degrees,  held
+                                                           seed 1102                   ss_hot         fs_cold
+3         1 and 2, ``gb_target``     56,723      1.972 pF  1.025 mV, 200,      1.113   11.16 MHz,     62.85 degrees,  held, cross_gbw_3sigma missed
+          16.4 MHz                                         seed 1103                   ss_hot         fs_cold
+========  =========================  ==========  ========  ==================  ======  =============  ==============  =============================
+
+fcsize made these changes to the sizes. Attempt 1 gives M1 and M2 153.92 um at L = 2 um with 8 fingers. Attempt 2 gives M10 and M11 690.48 um at L = 2 um with 28 fingers, and MB11 6.09 um at L = 2 um. Attempt 3 gives M1 and M2 184.00 um at L = 2 um and M10 and M11 as in attempt 2. With the wider pair, step 6 has more headroom and M3 falls to 226.66 um and the MB1 unit to 16.19 um (32.4 um2 against 36.2 um2), and MB2, MB5 and MB16 follow MB1.
+
+The commands, for the layout and for the runs on each build:
+
+::
+
+   signoff run signoff/fcamp.toml --only drc,lvs,pex --out build/study/NAME_layout
+   signoff sim signoff/fcamp.toml offset --samples 200 --seed SEED -j 4 --out build/study/offset_NAME_tt --corner tt
+   signoff sim signoff/fcamp.toml ac slew swing supply wake --samples 0 -j 4 --out build/study/bind_NAME
+   signoff sim signoff/fcamp.toml ac -j 4 --out build/study/acmc_NAME
+
+DRC and LVS pass on every build, and ``layout/fcamp.tcl`` needed no change. The area of attempt 1 is that of the base. In attempts 2 and 3, M10 and M11 grow from 14 to 28 fingers and the area grows by 79%. The hand column is the hand figure in mV with each build's own sizes and gm at tt. It is between 0.97 and 1.09 times the measured sigma.
+
+The capacitance on fl is measured with an ngspice deck that is not kept in the repository, on the extracted netlist that ``signoff extract signoff/fcamp.toml`` writes, at tt and 27 C, with the open loop held at 2.5 V by the servo of the ac bench. Every other net of the cell is tied to vss through 1 F, so that an ac current into fl sees only the capacitance on fl and the conductance of M6 and M4. C is Im(Y)/omega, which is the same to four digits from 1 MHz to 32 MHz. fr is within 0.03 pF of fl in every build. The schematic netlist gives 1.171 pF for the base, 0.73 pF less. The change of attempt 2 lies below the folding nodes. Measured the same way, the capacitance on mg (the gates of M10 and M11) rises from 2.39 pF to 8.03 pF and that on sl (the drain of M10) from 1.24 pF to 2.25 pF. mg carries the mirror's pole, and the phase margin falls with it.
+
+GB in MHz and phase margin in degrees at the five corners, from the ac run of ``bind_NAME``:
+
+=======  =============  =============  =============  =============
+corner   base           1              2              3
+=======  =============  =============  =============  =============
+tt       15.78, 74.90   14.51, 74.94   14.71, 65.14   14.43, 64.18
+ss_hot   12.03, 75.82   11.12, 75.76   11.36, 66.97   11.16, 65.96
+ff_cold  19.90, 74.21   18.24, 74.34   18.38, 63.96   18.00, 63.04
+sf_hot   12.21, 75.46   11.24, 75.48   11.53, 66.98   11.28, 66.04
+fs_cold  19.69, 74.52   18.11, 74.58   18.16, 63.85   17.84, 62.85
+=======  =============  =============  =============  =============
+
+The binding column is read from the nominal runs at the five corners and from the mismatch rows of the ac bench below. Every binding row of the benches ac, slew, swing, supply and wake holds at the five corners in every build, and so do the own rows gbw_cm_ends and cross_gain_out. The worst figure of each row over the five corners (over the three supplies for cross_gain_out):
+
+==============  ===================  =======  =======  =======  =======
+row             limit                base     1        2        3
+==============  ===================  =======  =======  =======  =======
+gain            at least 66 dB       105.57   104.93   106.80   106.73
+gbw             at least 10 MHz      12.03    11.12    11.36    11.16
+pm              at least 60 degrees  74.21    74.34    63.85    62.85
+slew_rise       at least 10 V/us     14.11    13.87    14.17    13.69
+slew_fall       at least 10 V/us     11.94    11.73    11.95    11.80
+swing_low       at most 0.5 V        0.344    0.348    0.326    0.327
+swing_high      at least 4.5 V       4.628    4.625    4.628    4.628
+supply_current  at most 1 mA         0.418    0.418    0.418    0.418
+pd_current      at most 1 uA         0.0075   0.0075   0.0075   0.0073
+wakeup          at most 5 us         0.847    0.867    0.881    0.901
+gbw_cm_ends     at least 10 MHz      11.40    10.47    10.76    10.50
+cross_gain_out  at least 66 dB       70.97    70.35    70.97    70.89
+==============  ===================  =======  =======  =======  =======
+
+The rows over mismatch that the ac bench feeds were run with their own 30 samples and seeds, and one of them moves out of reach:
+
+==================  ====================  =====  =====  =====  =====
+row                 limit                 base   1      2      3
+==================  ====================  =====  =====  =====  =====
+cross_gbw_3sigma    at least 11 MHz       11.69  10.87  11.09  10.85
+cross_gbw_mc_slow   at least 10 MHz       11.74  10.89  11.15  10.97
+cross_pm_mc_slow    at least 60 degrees   73.80  73.85  62.93  61.82
+==================  ====================  =====  =====  =====  =====
+
+cross_gbw_3sigma is missed by attempts 1 and 3. The gb_target of 16.4 MHz in attempt 3 won back about as much GB at ss_hot as the longer M10 and M11 took in attempt 2 (0.67 MHz), and its GB stays near that of attempt 1. The slew rows over mismatch (cross_slew_rise_3sigma and cross_slew_fall_3sigma, at least 11 V/us) were not run on the attempts. They watch the tail mirror that attempt 3 shrinks, and the falling slew rate at the corners is already 0.21 V/us and 0.14 V/us lower in attempts 1 and 3.
+
+Choice
+~~~~~~
+
+The figures favour keeping none of the three. No attempt reaches 1 mV. The closest, attempt 3, gives 1.025 mV, above the row by half its standard error of 0.05 mV, and it pays 79% more area, 11.4 degrees of phase margin and the binding row cross_gbw_3sigma. Attempts 1 and 2 each cut sigma by 22% to 23%. Attempt 2 costs 79% more area and 10.4 degrees of phase margin for it. Attempt 1 costs no area and no phase margin, but its 0.9 MHz of lost GB at ss_hot is enough to miss cross_gbw_3sigma, and a row that gates nothing does not justify missing one that does. If the row is taken up again, the cheapest next step is ``l_input`` of 2 um with a ``gb_target`` that holds cross_gbw_3sigma, which was not run. It would leave M10 and M11 as the largest term. A change of ``l_input`` also changes the W of M1 and M2 that the patch of the fault half_input_pair_w names, and the patch must follow it.
 
 Moving from the first sizing
 ----------------------------

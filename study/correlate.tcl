@@ -32,6 +32,9 @@ proc samples {lines row corner} {
         if {$at ni $corners} {
             lappend corners $at
         }
+        if {[dict exists $values $sample]} {
+            fail "$row, sample $sample appears twice"
+        }
         dict set values $sample [expr {double($value)}]
     }
     if {[llength $corners] > 1} {
@@ -107,8 +110,10 @@ dict for {sample value} $x {
     set sxx [expr {$sxx + $dx * $dx}]
     set syy [expr {$syy + $dy * $dy}]
 }
-if {$sxx == 0 || $syy == 0} {
-    fail "a row does not vary over the samples"
+foreach row [list $first $second] values [list $x $y] {
+    if {[llength [lsort -unique -real [dict values $values]]] == 1} {
+        fail "$row does not vary over the samples"
+    }
 }
 
 set count [expr {min($count, $n)}]

@@ -76,6 +76,14 @@ test study-flat {a row that does not vary fails} -body {
     lindex [correlate $cases/flat.csv a b] 0
 } -result 1
 
+test study-twice {a sample listed twice for one corner fails} -body {
+    lindex [correlate $cases/twice.csv a b] 0
+} -result 1
+
+test study-flat-fraction {a row that holds 0.1 at every sample fails} -body {
+    lindex [correlate $cases/flat_fraction.csv a b] 0
+} -result 1
+
 test study-header {a file that is not spec/values.csv fails} -body {
     lindex [correlate $cases/header.csv a b] 0
 } -result 1

@@ -199,7 +199,7 @@ Tail current over mismatch
 
 The tail M3 mirrors the ibias diode MB1, and MB1 also sets nb1 for MB2 (the pb1 reference, and so M4 and M5), MB5 (pb2) and MB16 (pb3). A shift of VT in MB1 therefore moves the tail current, the folding currents and the cascode gates together. The kit draws the VT of every device from a normal distribution of sigma A / sqrt(W L), W being the whole width, with A = 8.2 mV um for nfet_g5v0d10v5 and 12.0 mV um for pfet_g5v0d10v5. The current ratio of the mirror then has a sigma of about (gm/ID) sqrt(sigma_MB1^2 + sigma_M3^2).
 
-On commit 969e810 MB1 was one 8.24/1 unit beside M3 (13 units). Its sigma of 2.86 mV against 0.79 mV for M3, at a gm/ID of 12.1 1/V, gives 3.6% of tail current by hand. The study configuration ``study/tail.toml`` adds the deck ``study/tail.spice``, which prints v(nb1), the drain currents of M3 and M4 and gm/ID of M3 at the operating point of a follower at 2.5 V. It was run with the slew and ac benches on the same 300 samples at tt, on a seed that the project's rows do not use:
+On commit 969e810 MB1 was one 8.24/1 unit beside M3 (13 units). Its sigma of 2.86 mV against 0.79 mV for M3, at a gm/ID of 12.1 1/V, give a hand figure of 3.6% for the sigma of the tail current. The study configuration ``study/tail.toml`` adds the deck ``study/tail.spice``, which prints v(nb1), the drain currents of M3 and M4 and gm/ID of M3 at the operating point of a follower at 2.5 V. It was run with the slew and ac benches on the same 300 samples at tt, on a seed that the project's rows do not use:
 
 ``signoff sim study/tail.toml tail slew ac --schematic --corner tt --samples 300 --seed 2001``
 
@@ -227,18 +227,18 @@ The mend makes every tail unit 18.10/2 (``l_tail`` of 2 um, through fcsize) and 
 
 signoff/fcamp.toml holds the cases as own rows on the extracted netlist, over the project's 30 samples:
 
-=========================  ======================================  ==================  ==============
-row                        figure                                  corners             limit
-=========================  ======================================  ==================  ==============
-cross_gain_mc_slow         ac.gain_db, every sample                ss_hot, fs_cold     at least 66 dB
-cross_gbw_mc_slow          ac.gbw_mhz, every sample                ss_hot, fs_cold     at least 10 MHz
-cross_pm_mc_slow           ac.pm_deg, every sample                 ss_hot, fs_cold     at least 60 degrees
-cross_slew_rise_mc_slow    slew.sr_rise, every sample              ss_hot, fs_cold     at least 10 V/us
-cross_slew_fall_mc_slow    slew.sr_fall, every sample              ss_hot, fs_cold     at least 10 V/us
-cross_gbw_3sigma           ac.gbw_mhz, mean less three sigma       tt, ss_hot, fs_cold at least 11 MHz
-cross_slew_rise_3sigma     slew.sr_rise, mean less three sigma     tt, ss_hot, fs_cold at least 11 V/us
-cross_slew_fall_3sigma     slew.sr_fall, mean less three sigma     tt, ss_hot, fs_cold at least 11 V/us
-=========================  ======================================  ==================  ==============
+=======================  ===================================  ===================  ===================
+row                      figure                               corners              limit
+=======================  ===================================  ===================  ===================
+cross_gain_mc_slow       ac.gain_db, every sample             ss_hot, fs_cold      at least 66 dB
+cross_gbw_mc_slow        ac.gbw_mhz, every sample             ss_hot, fs_cold      at least 10 MHz
+cross_pm_mc_slow         ac.pm_deg, every sample              ss_hot, fs_cold      at least 60 degrees
+cross_slew_rise_mc_slow  slew.sr_rise, every sample           ss_hot, fs_cold      at least 10 V/us
+cross_slew_fall_mc_slow  slew.sr_fall, every sample           ss_hot, fs_cold      at least 10 V/us
+cross_gbw_3sigma         ac.gbw_mhz, mean less three sigma    tt, ss_hot, fs_cold  at least 11 MHz
+cross_slew_rise_3sigma   slew.sr_rise, mean less three sigma  tt, ss_hot, fs_cold  at least 11 V/us
+cross_slew_fall_3sigma   slew.sr_fall, mean less three sigma  tt, ss_hot, fs_cold  at least 11 V/us
+=======================  ===================================  ===================  ===================
 
 ``signoff run signoff/fcamp.toml`` on commit 37a442b met every one of them on the extracted netlist:
 
@@ -255,7 +255,7 @@ cross_slew_rise_3sigma     12.85 V/us, fs_cold
 cross_slew_fall_3sigma     11.15 V/us, fs_cold
 =========================  =======================================
 
-The falling slew at fs_cold keeps the least room, 1.4% over the 11 V/us of its 3sigma row. Sample 10 is the lowest of GB and of both slews at tt, ss_hot and fs_cold, and sample 17 the next. Sample 10 also draws the least supply current at tt, so the remaining shared cause is again in the bias. The 300-sample study above puts 62% of the variance of the falling slew on the tail current after the mend (r = 0.790).
+The falling slew at fs_cold keeps the least room, 1.4% over the 11 V/us of its 3sigma row. Sample 10 is the lowest of GB and of both slews at tt, ss_hot and fs_cold, and sample 17 the next. Sample 10 also draws the least supply current at tt, which points at the bias again. The 300-sample study above puts 62% of the variance of the falling slew on the tail current after the mend (r = 0.790).
 
 Input offset
 ------------

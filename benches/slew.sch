@@ -58,7 +58,8 @@ C {devices/lab_pin.sym} 1200 40 0 0 {name=p14 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=p15 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
 .control
-tran 1n 7u 0 1n
+* steps of at most 10 ns, against 1 ns before wire resistance was extracted: doc/crossings.rst, Bench run times
+tran 5n 7u 0 10n
 
 * plateaus just before each edge and at the end
 meas tran in_low find v(inp) at=1u > slew.meas

@@ -89,6 +89,8 @@ C {devices/lab_pin.sym} 2020 20 0 0 {name=p22 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2020 40 0 0 {name=p23 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=p24 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
+* each point starts its operating point by gmin stepping, which the first Newton run never spares
+.option noopiter
 .control
 op
 let common = v(inp)
@@ -99,7 +101,8 @@ let middle = 100 * floor(supply / 200 + 0.5)
 set middle_mv = \\"$&middle\\"
 set floor_db = 40
 
-* each side walks out from the 100 mV point nearest vdd/2, in 100 mV steps to 0.5 V (vdd - 0.5 V), then 10 mV to 0.2 V (vdd - 0.2 V)
+* each side walks out from the 100 mV point nearest vdd/2 to each level (1.5 V, 1.0 V and 0.5 V, or as far below vdd),
+* then in 20 mV steps to 0.2 V (vdd - 0.2 V); every point is a fresh operating point, so the steps need not be small
 foreach side -1 1
   if $side < 0
     set levels = ( 1500 1000 500 )
@@ -119,6 +122,7 @@ foreach side -1 1
   set first = 1
   set crossed = 0
   set passed = 0
+  set visit = 0
 
   while ($target_mv - $last_mv) * $side <= 0
     let shift = $target_mv / 1000 - $common
@@ -170,12 +174,15 @@ foreach side -1 1
     if $crossed > 0 & $passed > 2
       break
     end
-    let step = 100
-    if ($target_mv + $side * 100 - $edge_mv) * $side > 0
-      let step = 10
+    * each level in turn, then 20 mV steps past the outer one
+    if $visit < 3
+      let count = $visit + 1
+      set visit = \\"$&count\\"
+      set target_mv = $levels[$visit]
+    else
+      let next = $target_mv + $side * 20
+      set target_mv = \\"$&next\\"
     end
-    let next = $target_mv + $side * step
-    set target_mv = \\"$&next\\"
   end
 
   * gain of 40 dB or more to the end of the sweep, so the range reaches at least that far

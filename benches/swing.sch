@@ -123,6 +123,7 @@ foreach side -1 1
   set crossed = 0
   set passed = 0
   set visit = 0
+  set jumped = 0
 
   while ($target_mv - $last_mv) * $side <= 0
     let shift = $target_mv / 1000 - $common
@@ -134,6 +135,7 @@ foreach side -1 1
     let gain = db(ratio)
     set gain = \\"$&gain\\"
 
+    set retreat = 0
     if $first > 0
       let phase = ph(ratio) * 180 / pi
       set middle_ok = 1
@@ -142,46 +144,61 @@ foreach side -1 1
         set crossed = 1
       end
     else
-      if $crossed < 1 & $gain < $floor_db
-        let end_v = $prev_out + ($floor_db - $prev_gain) * ($out_dc - $prev_out) / ($gain - $prev_gain)
-        set crossed = 1
-        if $side < 0
-          set vout_min = \\"$&end_v\\"
-        else
-          set vout_max = \\"$&end_v\\"
+      if $jumped > 0 & $crossed < 1 & $gain < $floor_db
+        * the gain fell below the floor between two levels: back to the last point, then 20 mV steps
+        set retreat = 1
+      else
+        if $crossed < 1 & $gain < $floor_db
+          let end_v = $prev_out + ($floor_db - $prev_gain) * ($out_dc - $prev_out) / ($gain - $prev_gain)
+          set crossed = 1
+          if $side < 0
+            set vout_min = \\"$&end_v\\"
+          else
+            set vout_max = \\"$&end_v\\"
+          end
         end
-      end
 
-      * levels passed on this step, nearest first
-      foreach index 1 2 3
-        if $index > $passed
-          let level = $levels[$index] / 1000
-          if ($out_dc - level) * $side >= 0
-            set passed = $index
-            * no figure for a level at or behind the first point, which has nothing before it to interpolate from
-            if ($prev_out - level) * $side < 0
-              let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
-              set $names[$index] = \\"$&level_gain\\"
+        * levels passed on this step, nearest first
+        foreach index 1 2 3
+          if $index > $passed
+            let level = $levels[$index] / 1000
+            if ($out_dc - level) * $side >= 0
+              set passed = $index
+              * no figure for a level at or behind the first point, which has nothing before it to interpolate from
+              if ($prev_out - level) * $side < 0
+                let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
+                set $names[$index] = \\"$&level_gain\\"
+              end
             end
           end
         end
       end
     end
 
-    set first = 0
-    set prev_out = \\"$out_dc\\"
-    set prev_gain = \\"$gain\\"
-    if $crossed > 0 & $passed > 2
-      break
-    end
-    * each level in turn, then 20 mV steps past the outer one
-    if $visit < 3
-      let count = $visit + 1
-      set visit = \\"$&count\\"
-      set target_mv = $levels[$visit]
-    else
-      let next = $target_mv + $side * 20
+    if $retreat > 0
+      let next = $prev_target + $side * 20
       set target_mv = \\"$&next\\"
+      set visit = 3
+      set jumped = 0
+    else
+      set first = 0
+      set prev_out = \\"$out_dc\\"
+      set prev_gain = \\"$gain\\"
+      set prev_target = $target_mv
+      if $crossed > 0 & $passed > 2
+        break
+      end
+      * each level in turn, then 20 mV steps past the outer one
+      if $visit < 3
+        let count = $visit + 1
+        set visit = \\"$&count\\"
+        set target_mv = $levels[$visit]
+        set jumped = 1
+      else
+        let next = $target_mv + $side * 20
+        set target_mv = \\"$&next\\"
+        set jumped = 0
+      end
     end
   end
 

@@ -117,7 +117,7 @@ The table is from commit a801b6d. Every pair is within its tolerance (15%, 40% f
 Gain against output level
 -------------------------
 
-A protection cascode with a fixed gate is saturated only over a window of output, and outside that window the output sees a double cascode. The gain row is read at 2.5 V, inside the window, so the own row cross_gain_out of ``signoff/fcamp.toml`` asks for 66 dB at outputs of 1.0 V, 1.5 V, vdd - 1.5 V and vdd - 1.0 V at every corner, with vdd at 4.5 V, 5.0 V and 5.5 V. Its figure is swing.gain_out_db, the least of the four. The swing bench holds the output at each level with its servo while the input common mode stays at 2.5 V, and every level of the bench follows vdd: the sweep starts at the 100 mV point nearest vdd/2, takes 100 mV steps to 0.5 V and vdd - 0.5 V and 10 mV steps to 0.2 V and vdd - 0.2 V. A level that the output never reaches prints no figure, and the row then fails.
+A protection cascode with a fixed gate is saturated only over a window of output, and outside that window the output sees a double cascode. The gain row is read at 2.5 V, inside the window, so the own row cross_gain_out of ``signoff/fcamp.toml`` asks for 66 dB at outputs of 1.0 V, 1.5 V, vdd - 1.5 V and vdd - 1.0 V at every corner, with vdd at 4.5 V, 5.0 V and 5.5 V. Its figure is swing.gain_out_db, the least of the four. The swing bench holds the output at each level with its servo while the input common mode stays at 2.5 V, and every level of the bench follows vdd: the sweep starts at the 100 mV point nearest vdd/2, goes to each level in turn (1.5 V, 1.0 V and 0.5 V, and as far below vdd), and then takes 20 mV steps to 0.2 V and vdd - 0.2 V. Where the gain falls below 40 dB between two levels, it goes back to the last point and takes 20 mV steps from there. doc/crossings.rst, Bench run times, compares it with the 100 mV and 10 mV steps of earlier versions. A level that the output never reaches prints no figure, and the row then fails.
 
 Before the mend (commit 7bcdd4f), pb3 was 1.7 V, so M7P left saturation above an output of about 3.0 V, and nb3 was 2.95 V, so M9P was in triode below about 1.8 V. The double cascode above the output was limited by M4 and M5 at L = 1 um, whose gds/ID at their VSD of 0.23 V is about 0.3 1/V. The mend has three parts, each a key of ``specs/fcamp.spec``:
 

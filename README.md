@@ -11,6 +11,14 @@ make test
 
 `make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
 
+The crossing study runs outside CI, and takes about an hour on eight cores:
+
+```
+make -j8 crossings
+```
+
+It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load and the operating area of every transistor, and writes the tables that doc/crossings.rst includes.
+
 fcsize is run on its own:
 
 ```

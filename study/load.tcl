@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # phase margin against load from the runs of make crossings, and the least load for a margin
-# usage: tclsh study/load.tcl ?-row pm? ?-margin 60? DIR ...
+# usage: tclsh study/load.tcl ?-row pm? ?-margin 60? ?-loads 1e-12,2e-12,...? DIR ...
 
 source [file join [file dirname [info script]] crossings.tcl]
 
@@ -62,6 +62,17 @@ proc load::read {dirs row} {
     return $curves
 }
 
+# every corner at exactly the loads of the grid
+proc load::check {curves grid} {
+    set wanted [lsort -real [lmap load $grid {expr {double($load)}}]]
+    dict for {corner points} $curves {
+        set loads [lmap point $points {lindex $point 0}]
+        if {$loads != $wanted} {
+            error "$corner: $loads, not the grid $wanted"
+        }
+    }
+}
+
 # the least load of a curve for the margin: {load how}, how being "line", "grid" when the
 # smallest load of the grid keeps it already, or "none" when the largest does not
 proc load::least {points margin} {
@@ -85,6 +96,7 @@ proc load::least {points margin} {
 }
 
 proc load::main {argv} {
+    set grid ""
     set row pm
     set margin 60
     set dirs {}
@@ -93,14 +105,20 @@ proc load::main {argv} {
         switch -- $word {
             -row {set argv [lassign $argv row]}
             -margin {set argv [lassign $argv margin]}
+            -loads {set argv [lassign $argv grid]}
             default {lappend dirs $word}
         }
     }
     if {[llength $dirs] == 0 || ![string is double -strict $margin]} {
-        fail "usage: tclsh study/load.tcl ?-row pm? ?-margin 60? DIR ..."
+        fail "usage: tclsh study/load.tcl ?-row pm? ?-margin 60? ?-loads 1e-12,2e-12,...? DIR ..."
     }
     if {[catch {read $dirs $row} curves]} {
         fail $curves
+    }
+    if {$grid ne ""} {
+        if {[catch {check $curves [split $grid ,]} message]} {
+            fail $message
+        }
     }
     set loads {}
     dict for {corner points} $curves {

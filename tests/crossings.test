@@ -138,6 +138,14 @@ test load-table {the printed table gives each corner's least load} -body {
         [regexp -line {^\| ss_cold .*\| over 2 pF +\|$} $output]
 } -result {0 1 1}
 
+test load-grid-check {a corner short of a load of the grid, or with one beside it, fails} -body {
+    set curves [load::read [list $cases/load/hand] pm]
+    list [catch {load::check $curves {1e-12 2e-12 3e-12}}] \
+        [catch {load::check $curves {1e-12 2e-12 3e-12 4e-12}} one] $one \
+        [catch {load::check $curves {1e-12 3e-12}}] \
+        [lindex [script load.tcl -loads 1e-12,2e-12 $cases/load/hand] 0]
+} -result {0 1 {ff_cold: 1e-12 2e-12 3e-12, not the grid 1e-12 2e-12 3e-12 4e-12} 1 1}
+
 test load-twice {two values at one load fail} -body {
     script load.tcl $cases/load/twice
 } -match glob -result {1 *two values at a load of 1e-12*}

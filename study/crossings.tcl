@@ -151,13 +151,13 @@ proc crossings::judge {config benches vdds dirs} {
         dict set rows [dict get $spec name] $spec
     }
     set judged {}
+    set seen [dict create]
     foreach dir $dirs {
         set path [file join $dir spec values.csv]
         set lines [split [string trim [readfile $path]] \n]
         if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
             error "$path: no header row,where,value,unit,netlist"
         }
-        set seen [dict create]
         foreach line [lrange $lines 1 end] {
             set fields [split $line ,]
             if {[llength $fields] != 5} {
@@ -184,17 +184,24 @@ proc crossings::judge {config benches vdds dirs} {
             }
             set spec [dict get $rows $row]
             set limit [limit $spec $vdd]
-            dict lappend seen $row [format %.2f $vdd]
+            set found {}
+            if {[dict exists $seen $corner $row]} {
+                set found [dict get $seen $corner $row]
+            }
+            dict set seen $corner $row [lappend found [format %.2f $vdd]]
             lappend judged [dict create row $row corner $corner vdd [format %.1f $vdd] \
                 where $text value $value unit $unit limit $limit met [meets $limit $value] \
                 stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]]
         }
-        # every row of every bench at every supply, in every folder
+    }
+
+    # every row of every bench at every supply, at every corner that was run
+    dict for {corner found} $seen {
         dict for {row spec} $rows {
             foreach vdd $vdds {
                 set key [format %.2f $vdd]
-                if {![dict exists $seen $row] || $key ni [dict get $seen $row]} {
-                    error "$path: no value of $row at vdd = $vdd"
+                if {![dict exists $found $row] || $key ni [dict get $found $row]} {
+                    error "$corner: no value of $row at vdd = $vdd"
                 }
             }
         }

@@ -79,6 +79,11 @@ test crossings-missing {a row without a value at one of the supplies fails} -bod
     cross -vdd "4.5 5.5" $cases/crossings/missing
 } -match glob -result {1 *no value of gain at vdd = 5.5*}
 
+test crossings-split {the benches of one corner in two folders count together, and either alone fails} -body {
+    list [lindex [cross -vdd 4.5 $cases/crossings/split_ac $cases/crossings/split_rest] 0] \
+        [lindex [cross -vdd 4.5 $cases/crossings/split_ac] 0] [lindex [cross -vdd 4.5 $cases/crossings/split_rest] 0]
+} -result {0 1 1}
+
 test crossings-garbled {a value that is no number fails} -body {
     cross -vdd "4.5 5.5" $cases/crossings/garbled
 } -match glob -result {1 *gain at hot vdd=4.5: value '7O' is not a number*}

@@ -1,4 +1,5 @@
 set bench_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $bench_root study wires.tcl]
 
 # corner header as signoff writes it for tt
 set bench_header {.option seed=1
@@ -15,23 +16,9 @@ proc bench_body {bench} {
         error "make build/benches/$bench.spice: $message"
     }
     set file [open [file join $bench_root build benches $bench.spice]]
-    set lines [split [read $file] \n]
+    set text [read $file]
     close $file
-
-    set body {}
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.subckt\s+fcamp\s} $line]} {
-            set inside 1
-        } elseif {$inside} {
-            if {[regexp -nocase {^\s*\.ends\M} $line]} {
-                set inside 0
-            }
-        } else {
-            lappend body $line
-        }
-    }
-    return [join $body \n]
+    return [wires::body $text]
 }
 
 # runs one bench on a model from tests/cases, with -param {name value ...} for .params

@@ -7,6 +7,7 @@ set cases [file join $root tests cases]
 source [file join $root study crossings.tcl]
 source [file join $root study load.tcl]
 source [file join $root study oparea.tcl]
+source [file join $root study wires.tcl]
 
 proc script {name args} {
     global root
@@ -280,5 +281,44 @@ test oparea-no-env {without signoff's settings the command fails} -body {
 test oparea-table-no-runs {a table over a folder without runs fails} -body {
     script oparea.tcl -table $cases/crossings/absent
 } -match glob -result {1 *no oparea.csv under*}
+
+# --- wires.tcl
+
+set extracted {* fcamp, extracted
+.subckt fcamp vdd vss inp inn out ibias pd
+X0 a b c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+Rw0 ibias ibias__t0 96.307
+Rw1 inn inn__n0 10
+Cw0 a b 1e-14
+.ends}
+
+# by hand: 96.307 x 1.153 = 111.042, 10 x 1.153 = 11.53, 1e-14 x 0.81 = 8.1e-15
+test wires-scale {every R and C scaled by its factor, the devices untouched} -body {
+    lassign [wires::scale $extracted 1.153 0.81] text counts
+    list $counts [lrange [split $text \n] 2 5]
+} -result {{r 2 c 1} {{X0 a b c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1} {Rw0 ibias ibias__t0 111.042} {Rw1 inn inn__n0 11.53} {Cw0 a b 8.1e-15}}}
+
+test wires-no-resistors {a netlist without resistors, as with capacitance only, fails} -body {
+    list [catch {wires::scale [string map {Rw0 *Rw0 Rw1 *Rw1} $extracted] 1.1 1.1} message] $message
+} -result {1 {the netlist has 0 resistors and 1 capacitors, so it was not extracted with wire resistance}}
+
+test wires-garbled {an element whose value is no number fails} -body {
+    list [catch {wires::scale [string map {96.307 96.3O7} $extracted] 1.1 1.1} message] $message
+} -result {1 {unparsed element: Rw0 ibias ibias__t0 96.3O7}}
+
+test wires-body {the bench without its title and its copy of fcamp, and a copy left open fails} -body {
+    set bench "** title\nVdd vdd 0 5\n.subckt fcamp vdd vss\nM1 a b c d n\n.ends\nx1 vdd 0 fcamp\n.end"
+    list [wires::body $bench] [catch {wires::body [string map {.ends {}} $bench]}]
+} -result {{Vdd vdd 0 5
+x1 vdd 0 fcamp
+.end} 1}
+
+test wires-no-env {without the wire factors the command fails} -body {
+    set saved [array get ::env]
+    array unset ::env SIGNOFF_*
+    set result [script wires.tcl]
+    array set ::env $saved
+    set result
+} -match glob -result {1 *SIGNOFF_HEADER is not set*}
 
 cleanupTests

@@ -11,7 +11,7 @@ make test
 
 `make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
 
-The crossing study runs outside CI, and takes about an hour on eight cores:
+The crossing study runs outside CI, and takes more than an hour on eight cores:
 
 ```
 make -j8 crossings

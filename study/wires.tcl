@@ -68,7 +68,8 @@ proc wires::main {} {
     if {![string is double -strict $r] || ![string is double -strict $c] || $r <= 0 || $c <= 0} {
         fail "wire_r '$r' and wire_c '$c' must be positive numbers"
     }
-    set dir $::env(SIGNOFF_DIR)
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
     if {[catch {
         lassign [scale [crossings::readfile $::env(SIGNOFF_NETLIST)] $r $c] netlist counts
         set body [body [crossings::readfile build/benches/ac.spice]]
@@ -82,9 +83,11 @@ proc wires::main {} {
     set deck [file join $dir wires.sp]
     set channel [open $deck w]
     puts $channel "* ac bench with the wires scaled by $r (R) and $c (C)"
-    puts $channel ".include $::env(SIGNOFF_HEADER)\n.include $scaled\n$body"
+    puts $channel ".include $header\n.include $scaled\n$body"
     close $channel
+    # the bench writes its measures into the folder it runs in
     set errors [file join $dir wires.err]
+    cd $dir
     if {[catch {exec ngspice -b $deck 2> $errors} output]} {
         fail "ngspice failed; see $errors"
     }

@@ -1,7 +1,7 @@
 Design review of fcamp
 ======================
 
-The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13, R14 and R17), and those of the review of the fcsize sizing (R18 and R19). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), and those of the review of the fcsize sizing (R18 and R19). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,16 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - The tail was a mirror of one 8.24/1 diode (MB1) beside M3. Over 30 samples at tt the falling slew had a sigma of 0.46 V/us and GB a sigma of 2.5% that tracked it, and mismatch ran only at tt.
      - The study ``study/tail.toml`` (300 samples at tt, seed 2001, commit 969e810) named the VT of MB1 as the shared cause: v(nb1) explains 93% of the variance of the tail current, and the tail current 97% of that of GB. Every tail unit is now 18.10/2 (``l_tail`` of 2 um), MB1 sits at the centre of M3 with seven units on either side and a dummy at each end, and the tail is 14 units. The tail current's sigma fell from 3.63% to 1.66% and the falling slew's from 0.456 to 0.240 V/us over the same 300 samples (commit a801b6d).
      - own rows cross_gain_mc_slow, cross_gbw_mc_slow, cross_pm_mc_slow, cross_slew_rise_mc_slow and cross_slew_fall_mc_slow (30 samples at ss_hot and fs_cold), and section Tail current over mismatch of doc/fcamp_sizing.rst
+   * - R15
+     - medium
+     - At a 1.5 V common mode M1 and M2 see a VDS of about 4.25 V (tail at 0.51 V, folding node at 4.76 V, ss_hot) and each sinks about 1.5 uA into the substrate, against 0.19 uA at 2.5 V. No bench showed it, because the folding node is a low impedance.
+     - The crossing study reports the largest VDS, VGS, VGD, VDB and VBS of every transistor against the kit's ratings and the substrate current of every NMOS, at every corner and supply of the study, over the input common-mode range and the output swing and in power-down. Every device stays within the ratings. The input pair sinks the most substrate current, up to 7.53 uA each at 5.5 V (fs_cold, common mode 1.5 V), and all NMOS together up to 16.0 uA.
+     - section Operating area of doc/crossings.rst (``study/oparea.tcl``, ``make crossings``)
+   * - R16
+     - low
+     - The phase margin rests on the 10 pF load. An earlier review gave 71 degrees at 5 pF, 51 degrees at 2 pF and 31 degrees at 1 pF at ff_cold.
+     - The crossing study gives the phase margin against load at every corner and the least load for 60 degrees, 4.51 pF to 5.24 pF, so fcamp needs at least 5.3 pF. A second run at the least load found for ff_cold gives 60.09 degrees. fcamp5p is to be checked at its own load.
+     - section Load of doc/crossings.rst (``study/load.tcl``, ``make crossings``)
    * - R17
      - low
      - The plan said that M9P holds itself near or below 2.3 V and that the twin cascodes keep the halves matched. M9P took about 2.8 V at a 4.5 V output, and M8P sits in triode inside the mirror loop.

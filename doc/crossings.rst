@@ -1,0 +1,144 @@
+Crossing study of fcamp
+=======================
+
+fcamp is signed off at the five corners of ``signoff/fcamp.limits.toml``. All five are at 5.0 V, and each ties one MOS corner to one temperature and one R and C corner. The specification allows MOS corners from ss to ff, R and C corners from low to high independently of the MOS corner, temperatures from -40 C to 125 C and supplies from 4.5 V to 5.5 V. The crossing study runs fcamp's binding benches (ac, slew, swing, supply and wake) at the combinations that the limits file leaves out, on the layout extracted with wire resistance. It also gives the operating area of every transistor against the kit's ratings and the phase margin against load.
+
+``make -j8 crossings`` runs the study. Each run is a ``signoff sim`` of ``study/crossings.toml``, which includes ``signoff/fcamp.toml`` and adds four corners of its own. Every run has its own folder under ``build/crossings/`` and runs one ngspice at a time, and make spreads the runs over the cores. The study is not part of ``make test``. The runs below were made on commits dbdc182 to 005070f, which differ only in the study's scripts. They took 78 minutes on eight cores, which a sign-off run shared for part of that time.
+
+Wire resistance
+---------------
+
+The cell entry of ``signoff/fcamp.toml`` sets ``parasitics = "rc"``, so every extracted figure includes wire resistance. The extracted netlist holds 318 devices, about 11,500 resistors and 980 capacitors (12,814 lines from ``signoff extract``, against 565 with capacitance only). The wiring capacitance is 4497 fF, as before. Two extractions of the same layout cut the wires into different pieces (11,508 to 11,524 resistors over four runs), and the figures move a little between them. The same ac deck at ss_hot gave a phase margin of 75.309 degrees and 75.325 degrees, and a GB of 12.0017 MHz and 12.0025 MHz, on two extractions. The gate of each input device, for example, is reached through about 560 ohm of poly per finger. No bench sets an ``.ic``, so the benches needed no change to reach the split nets.
+
+The sign-off passed on this netlist (section CI time).
+
+Bench run times
+---------------
+
+On the resistive netlist ngspice's default solver took 76 s for one ac run at tt, and KLU took 20 s. ``signoff/fcamp.toml`` therefore sets ``options = "klu reltol=1e-4"`` for every simulation. At the default reltol of 1e-3 KLU's operating point moved GB by 0.7%. The table gives GB at tt for the ac deck of ``signoff sim signoff/fcamp.toml ac --corner tt``, run alone with ngspice.
+
+============  ========  ==========  ==========
+solver        reltol    GB (MHz)    time (s)
+============  ========  ==========  ==========
+default       1e-3      15.742      76
+default       1e-5      15.743
+KLU           1e-3      15.847      20
+KLU           1e-4      15.743      25
+KLU           1e-5      15.743
+============  ========  ==========  ==========
+
+The slew bench took 1 ns steps at most, which made a run at tt take about 300 s. It now takes steps of at most 10 ns. The deck of ``signoff sim signoff/fcamp.toml slew --corner tt --samples 0`` on commit 72f5dd8 was run with each step limit, four runs side by side, with KLU at the default reltol.
+
+=================  ========  =============  =============
+tran               time (s)  SR+ (V/us)     SR- (V/us)
+=================  ========  =============  =============
+1n 7u 0 1n         308       14.239         11.961
+2n 7u 0 5n         65        14.235         11.963
+5n 7u 0 10n        28        14.238         11.964
+10n 7u             25        14.238         11.964
+=================  ========  =============  =============
+
+The swing bench takes a fresh operating point at every output level, and on this netlist every one needs gmin stepping. The bench sets ``.option noopiter``, which skips the direct Newton run that fails first (13.1 s to 8.5 s for two operating points). It goes from vdd/2 straight to each level, then takes 20 mV steps. Where the gain falls below 40 dB between two levels, it goes back to the last point and takes 20 mV steps from there, and tests/swing.test holds that case. The earlier walk took 100 mV steps to 0.5 V (vdd - 0.5 V) and 10 mV steps beyond, 83 operating points at tt against 27 now. With ``signoff sim signoff/fcamp.toml swing --corner tt --samples 0`` on commit 72f5dd8, a run took about 400 s with the earlier walk and 100 s to 113 s with the new one. The figures agree within 0.4 mV and 0.002 dB.
+
+======  =============  =============  ==============  ================
+vdd     out low (V)    out high (V)   gain 1.5 V      gain vdd - 1 V
+======  =============  =============  ==============  ================
+4.5 V   0.2947 0.2948  4.1913 4.1915  79.334 79.336   73.197 73.198
+5.0 V   0.2966 0.2966  4.6894 4.6895  79.267 79.269   72.976 72.977
+5.5 V   0.3011 0.3011  5.1843 5.1843  78.987 78.989   71.742 71.743
+======  =============  =============  ==============  ================
+
+Each pair is the earlier walk first and the new one second, and the gains are in dB.
+
+Corners
+-------
+
+``study/crossings.toml`` adds four corners to the five of the limits file. Every corner is run at 4.5 V, 5.0 V and 5.5 V.
+
+================  =======  ======  ======
+corner            MOS      temp    R, C
+================  =======  ======  ======
+tt                tt       27 C    typical
+ss_hot            ss       125 C   high
+ff_cold           ff       -40 C   low
+sf_hot            sf       125 C   low
+fs_cold           fs       -40 C   high
+ss_cold           ss       -40 C   high
+ff_hot            ff       125 C   low
+ss_hot_low_rc     ss       125 C   low
+ff_cold_high_rc   ff       -40 C   high
+================  =======  ======  ======
+
+The ac bench also runs at input common modes of 1.5 V, 2.5 V and 3.5 V. Its output sits at the common mode, so at 1.5 V and 3.5 V the gain row is judged at those outputs, which is stricter than the row's 2.5 V. The row gbw_cm_ends adds -40 C and 125 C at every corner. The other benches keep the common mode of 2.5 V. The high end of the swing is judged against vdd - 0.5 V and the low end against 0.5 V, and every other row against its own limit. ``study/crossings.tcl`` judges the runs and writes the table. It stops when a value is missing at a supply, is not a number, or comes from the schematic.
+
+Results
+-------
+
+.. include:: crossings/fcamp_benches.rst
+
+A cell holds the worst value of the row over the runs at that corner and supply, and (x) marks a miss. The stretch rows gain_swing_low, gain_swing_high and gain_stretch gate nothing, and are listed in signoff/pending at their sign-off figures.
+
+No binding row misses at any crossing. The narrowest margins are GB at 4.5 V with a common mode of 1.5 V at 125 C (11.21 MHz at ss_hot and at ss_cold's 125 C point, against 10 MHz), the falling slew at 4.5 V (11.86 V/us at fs_cold), and the gain at 4.5 V with the output at 3.5 V, which is vdd - 1.0 V there (72.57 dB at ss_cold). The supply changes little else: the current grows from 0.413 mA at 4.5 V to 0.431 mA at 5.5 V, and the power-down current stays below 0.012 uA. As no crossing misses, no cross_* row was added to ``signoff/fcamp.toml`` and none is listed in signoff/pending.
+
+ss_hot_low_rc gives the figures of ss_hot, and ff_cold_high_rc those of ff_cold, within 0.03 degrees of phase margin and in the fourth digit of every other figure. fcamp holds no resistor or capacitor, and signoff's R and C corners only select the kit's resistor and capacitor models, so the extracted wires keep one value at every corner. Section Wires at the kit's R and C corners scales the wires instead, and signoff/pending lists the corners' reach as a tool row.
+
+Wires at the kit's R and C corners
+----------------------------------
+
+``study/wires.toml`` adds the command bench ``study/wires.tcl``, which scales every extracted resistor and capacitor of fcamp and runs the ac bench on the result. The factors are the spread of the kit's corner files: 0.847 to 1.153 for the sheet resistance of metal 1 and 2 (``parameters_res_low.spice`` and ``parameters_res_high.spice``) and 0.81 to 1.19 for field-oxide capacitance (``parameters_cap_low.spice`` and ``parameters_cap_high.spice``). ``make crossings`` runs it at the two crossings and at ss_hot and ff_cold, each at 1.0 and at the corner's own direction, at 5.0 V and a common mode of 2.5 V.
+
+================  ======  ======  ==========  ==========  ==========
+corner            R       C       gain (dB)   GB (MHz)    PM (deg)
+================  ======  ======  ==========  ==========  ==========
+ss_hot            1.0     1.0     104.52      12.002      75.31
+ss_hot            1.153   1.19    104.35      11.966      74.80
+ss_hot_low_rc     1.0     1.0     104.52      12.002      75.32
+ss_hot_low_rc     0.847   0.81    104.68      12.036      75.82
+ff_cold           1.0     1.0     116.01      19.839      73.37
+ff_cold           0.847   0.81    116.07      19.901      73.96
+ff_cold_high_rc   1.0     1.0     116.01      19.839      73.37
+ff_cold_high_rc   1.153   1.19    115.95      19.775      72.77
+================  ======  ======  ==========  ==========  ==========
+
+The wires move GB by 0.3% and the phase margin by 0.6 degrees at most. High R and C lower both, so the worst GB is at ss_hot with its high wires (11.97 MHz, against 12.00 MHz as signed off) and the worst phase margin at ff_cold with high wires (72.8 degrees). At 1.0 the bench gives the figures of the ac runs at the same corner and load, 12.002 MHz at ss_hot in both. The table's runs also show each factor alone (``build/crossings/*/wires.txt``): the capacitance moves the phase margin three to five times as much as the resistance does.
+
+Operating area
+--------------
+
+``study/oparea.tcl`` runs as a command bench of ``study/crossings.toml``. It holds fcamp as a follower with an offset source, so that the input common mode (1.5 V, 2.5 V and 3.5 V) and the output (0.5 V, 1.0 V, vdd/2, vdd - 1.0 V and vdd - 0.5 V) can be set independently. It takes an operating point at each of the 15 pairs, then at pd high with the output held at 0 V and at vdd. At every point it records the terminal voltages of every transistor and the substrate current of every NMOS. It runs on the schematic, where the devices keep their names, at every corner and supply of the study.
+
+The ratings are those of the SkyWater SKY130 PDK documentation, Device details, 5.0V/10.5V NMOS FET and 5.0V/10.5V PMOS FET. The models hold for VDS from 0 to 11.0 V, VGS from 0 to 5.5 V and VBS from 0 to 5.5 V in reverse. The drain of a g5v0d10v5 device is drawn for 10.5 V. VGD, which stresses the same oxide as VGS, is held to 5.5 V as well.
+
+.. include:: crossings/fcamp_oparea.rst
+
+Every transistor stays within the ratings at every corner and supply. At 5.5 V the supply reaches the VGS rating, the largest VGS that any gate sees: the power-down switches and the PMOS cascodes take the full supply between gate and source or drain, and in power-down with the output held at a rail several devices see the full supply from drain to source. VDS goes up to 5.53 V (M7P, in power-down with the output at 0 V), because the node between M7 and M7P floats up to 30 mV above vdd there. At 4.5 V every figure is at most 4.5 V.
+
+The input pair is the only place where the substrate current matters. Its drains sit at the folding nodes, about 0.25 V below vdd, so its VDS grows as the common mode falls. At ss_hot and 5.0 V with the output at 2.5 V, each input device has a VDS of 4.26 V and sinks 1.81 uA into the substrate at a common mode of 1.5 V, 0.23 uA at 2.5 V and 0.007 uA at 3.5 V. The most is 7.53 uA for each input device, at fs_cold and 5.5 V, with a common mode of 1.5 V. All NMOS together sink at most 2.3 uA at 4.5 V, 6.7 uA at 5.0 V and 16.0 uA at 5.5 V (fs_cold, common mode 1.5 V, output at vdd - 0.5 V). This current leaves through vss, which must carry it. It also gives the folding nodes a conductance, which is why the gain at a common mode of 1.5 V is near 79 dB against over 100 dB at 2.5 V (section Results). The next largest are MB2 (0.88 uA) and MB5, the sinks of the pb1 and pb2 branches, whose drains sit one PMOS gate voltage below vdd.
+
+The same bench was run once on the extracted layout at ss_hot. The extractor splits every finger into a device of its own, so each device carries part of the current, but the total substrate current agrees with the schematic's within 1% (1.156 uA, 3.954 uA and 10.48 uA at 4.5 V, 5.0 V and 5.5 V, against 1.167 uA, 3.984 uA and 10.55 uA). The largest VDS, VGS, VGD and VDB agree. The largest VBS is the full supply on the extracted layout, because the extractor named the source of the power-down inverter's NMOS on its pdb side, where the schematic has its drain. It is the same junction as that device's VDB.
+
+Each figure is checked against a second reading in tests/crossings.test. On a test cell with fcamp's ports, the terminal voltages equal the hand figures, and the substrate current of an NMOS equals the current in a 0 V source in its bulk lead within 1% (14.97 uA against 14.97 uA).
+
+Load
+----
+
+The ac bench is run at loads from 1 pF to 10 pF at every corner of the study, at 5.0 V, the corner's own temperature and a common mode of 2.5 V. Below 10 pF GB rises, while the pole at the folding nodes stays where it is, so the phase margin falls with the load. ``study/load.tcl`` takes the least load for 60 degrees as the smallest load of the grid from which every larger load keeps 60 degrees, brought down by a straight line to the load below it.
+
+.. include:: crossings/fcamp_load.rst
+
+The least load for 60 degrees is 4.51 pF to 5.24 pF, and fcamp needs at least 5.3 pF at every corner. The design review gave 71 degrees at 5 pF, 51 degrees at 2 pF and 31 degrees at 1 pF at ff_cold for the first signed-off fcamp. With the 14-unit tail and wire resistance, ff_cold gives 59.1, 32.3 and 12.5 degrees at those loads. A second run at the line's load at ff_cold, ``signoff sim study/crossings.toml ac --corner ff_cold --samples 0 --at cload=5.20e-12 --at temp=-40 --at vcm=2.5``, gives 60.09 degrees. fcamp5p is sized for its own 5 pF load (signoff/pending).
+
+CI time
+-------
+
+CITIME
+
+Not run
+-------
+
+- Mismatch. The crossings are nominal runs. Mismatch runs at tt, ss_hot and fs_cold in sign-off.
+- The offset bench, which is a stretch row.
+- The swing bench at input common modes other than 2.5 V.
+- The operating area during transients. Only operating points are taken, so the voltages of a slewing or waking amplifier are not covered.
+- An input common mode outside 1.5 V to 3.5 V, and ibias other than 10 uA.
+- fcamp5p, which is not built yet. Its part of the study is listed in signoff/pending.

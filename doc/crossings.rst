@@ -10,7 +10,29 @@ Wire resistance
 
 The cell entry of ``signoff/fcamp.toml`` sets ``parasitics = "rc"``, so every extracted figure includes wire resistance. The extracted netlist holds 318 devices, about 11,500 resistors and 980 capacitors (12,814 lines from ``signoff extract``, against 565 with capacitance only). The wiring capacitance is 4497 fF, as before. Two extractions of the same layout cut the wires into different pieces (11,508 to 11,524 resistors over four runs), and the figures move a little between them. The same ac deck at ss_hot gave a phase margin of 75.309 degrees and 75.325 degrees, and a GB of 12.0017 MHz and 12.0025 MHz, on two extractions. The gate of each input device, for example, is reached through about 560 ohm of poly per finger. No bench sets an ``.ic``, so the benches needed no change to reach the split nets.
 
-The sign-off passed on this netlist (section CI time).
+``signoff run signoff/fcamp.toml`` in .ci/run on commit a826b55, on a clean clone with an empty HOME, ended in SIGNOFF PASS on this netlist, with every binding and own row met and faults 8 of 8. The rows that moved against the last run with capacitance only (commit 37a442b, section Sign-off of doc/fcamp_sizing.rst), worst corner or sample:
+
+=========================  =========================  =========================  ===========
+row                        capacitance, 37a442b       R and C, a826b55           limit
+=========================  =========================  =========================  ===========
+gain                       105.6 dB, ss_hot           104.5 dB, ss_hot           66
+gbw                        12.03 MHz, ss_hot          12.00 MHz, ss_hot          10
+gbw_cm_ends                11.40 MHz, ss_hot 1.5 V    11.38 MHz, ss_hot 1.5 V    10
+pm                         74.21 degrees, ff_cold     73.39 degrees, ff_cold     60
+slew_fall                  11.94 V/us, ff_cold        11.93 V/us, fs_cold        10
+swing_low                  0.344 V, ss_hot            0.363 V, ss_hot            at most 0.5
+swing_high                 4.628 V, ss_hot            4.619 V, ss_hot            4.5
+wakeup                     0.847 us, sf_hot           0.844 us, sf_hot           at most 5
+cross_gain_out             70.97 dB, ff_cold 5.5 V    70.76 dB, ff_cold 5.5 V    66
+cross_gain_mc_slow         102.6 dB, ss_hot           101.3 dB, ss_hot           66
+cross_pm_mc_slow           73.80 degrees, fs_cold     73.00 degrees, fs_cold     60
+cross_gbw_3sigma           11.69 MHz, ss_hot          11.66 MHz, ss_hot          11
+cross_slew_fall_3sigma     11.15 V/us, fs_cold        11.14 V/us, fs_cold        11
+gain_swing_low (stretch)   59.90 dB, ss_hot           58.29 dB, ss_hot           66
+gain_swing_high (stretch)  58.09 dB, ss_hot           57.38 dB, ss_hot           66
+=========================  =========================  =========================  ===========
+
+The slew and swing benches and the solver options also changed between the two runs (section Bench run times). On one netlist those changes moved the slews by 0.03% and the swing by 0.4 mV at most, and GB at reltol 1e-4 agrees with the default solver's. The rest is the wires. They cost 0.8 degrees of phase margin, 1.1 dB to 1.3 dB of gain at 2.5 V, 19 mV at the low end of the swing and 0.7 dB to 1.6 dB of gain 0.5 V from the rails. Every other row moved by 0.35% or less.
 
 Bench run times
 ---------------
@@ -131,7 +153,22 @@ The least load for 60 degrees is 4.51 pF to 5.24 pF, and fcamp needs at least 5.
 CI time
 -------
 
-CITIME
+.ci/run on a clean clone with an empty HOME, on eight cores, took 1598 s on commit a2f7c18 with capacitance only, and 1316 s on commit a826b55 with wire resistance. In the second, the build took about 16 s, tests/run 69 s and ``signoff run signoff/fcamp.toml`` 1231 s (spec 1128 s, faults 102 s, pex 23 s, drc 13 s, lvs 8 s). The resistive netlist costs less than the capacitive one did, because KLU, the slew bench's 10 ns steps and the swing bench's shorter walk more than pay for the resistors. The study added no cross_* row, so the rows are the same before and after it.
+
+The spec check keeps all eight cores busy. Its time is the sum of the runs' times over eight. The table gives the runs of commit a826b55, each from the start of its deck to the end of its log in ``build/signoff/fcamp/spec``.
+
+======  ====  ============  ========
+bench   runs  total (s)     mean (s)
+======  ====  ============  ========
+ac      115   2033          17.7
+slew    95    2350          24.7
+swing   50    3531          70.6
+supply  35    206           5.9
+wake    5     494           98.8
+offset  30    126           4.2
+======  ====  ============  ========
+
+The other three designs are not built, so their time is an estimate from these means, not a run. fcamp5p's locked rows are fcamp's, 35 runs each of ac, slew, swing and supply, 5 of wake and 30 of offset, about 4,800 s of runs or 600 s on eight cores. With own rows like fcamp's it would take about as long as fcamp, 1,250 s. fcamp_ls has no mismatch and no swing row, 20 runs and about 740 s of runs, in which the wake runs of about 100 s are the longest. With extraction and faults that is about 300 s. lshv's cell is small and its benches are not written; 200 s is assumed. The four together come to about 3,100 s, or 51 minutes of the 60. The swing bench is 40% of fcamp's spec time and the first place to cut if fcamp5p's own rows need more.
 
 Not run
 -------

@@ -28,6 +28,23 @@ proc crossings::readfile {path} {
     return $text
 }
 
+# the lines of a run's values.csv, each as its five fields
+proc crossings::values {path} {
+    set lines [split [string trim [readfile $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: no header row,where,value,unit,netlist"
+    }
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: unparsed line: $line"
+        }
+        lappend records $fields
+    }
+    return $records
+}
+
 # the [[corner]] and [[spec]] tables of a configuration and the files it includes, as two lists
 # of dicts; keys with a number, a string or a boolean are kept, others (inline tables, lists) not
 proc crossings::config {path {seen {}}} {
@@ -154,15 +171,7 @@ proc crossings::judge {config benches vdds dirs} {
     set seen [dict create]
     foreach dir $dirs {
         set path [file join $dir spec values.csv]
-        set lines [split [string trim [readfile $path]] \n]
-        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-            error "$path: no header row,where,value,unit,netlist"
-        }
-        foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
-            if {[llength $fields] != 5} {
-                error "$path: unparsed line: $line"
-            }
+        foreach fields [values $path] {
             lassign $fields row text value unit netlist
             if {![dict exists $rows $row]} {
                 continue

@@ -16,20 +16,7 @@ proc load::read {dirs row} {
     set curves [dict create]
     foreach dir $dirs {
         set path [file join $dir spec values.csv]
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
-        set channel [open $path]
-        set lines [split [string trim [::read $channel]] \n]
-        close $channel
-        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-            error "$path: no header row,where,value,unit,netlist"
-        }
-        foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
-            if {[llength $fields] != 5} {
-                error "$path: unparsed line: $line"
-            }
+        foreach fields [crossings::values $path] {
             lassign $fields name where value
             if {$name ne $row} {
                 continue

@@ -57,6 +57,8 @@ C {devices/lab_pin.sym} 1200 20 0 0 {name=p13 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1200 40 0 0 {name=p14 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=p15 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
+* the first Newton run from the initial guess never converges on this netlist, so go straight to gmin stepping
+.option noopiter
 .control
 op
 let idd_ma = (i(vibias) - i(vdd)) * 1e3

@@ -92,17 +92,33 @@ C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".o
 * each point starts its operating point by gmin stepping, which the first Newton run never spares
 .option noopiter
 .control
-op
-let common = v(inp)
+* supply and common mode from their sources, so no operating point is spent on reading them
+let common = @vinp[dc]
 set common = \\"$&common\\"
-let supply = floor(v(vdd) * 1000 + 0.5)
+let supply = floor(@vdd[dc] * 1000 + 0.5)
 set supply_mv = \\"$&supply\\"
 let middle = 100 * floor(supply / 200 + 0.5)
 set middle_mv = \\"$&middle\\"
 set floor_db = 40
 
-* each side walks out from the 100 mV point nearest vdd/2 to each level (1.5 V, 1.0 V and 0.5 V, or as far below vdd),
-* then in 20 mV steps to 0.2 V (vdd - 0.2 V); every point is a fresh operating point, so the steps need not be small
+* middle point, shared by both sides
+let shift = $middle_mv / 1000 - $common
+alter vshift dc = $&shift
+ac lin 1 1 1
+let ratio = v(out) / (v(inp) - v(inn))
+let middle_gain = db(ratio)
+let middle_phase = ph(ratio) * 180 / pi
+let middle_out = real(v(probe))
+set middle_ok = 1
+if abs(middle_phase) > 45 | middle_gain < $floor_db
+  set middle_ok = 0
+end
+set middle_gain = \\"$&middle_gain\\"
+set middle_out = \\"$&middle_out\\"
+
+* each side visits its levels (1.5 V, 1.0 V and 0.5 V, or as far below vdd), then the end of the sweep
+* at 0.2 V (vdd - 0.2 V) unless a level is already below 40 dB; the first point below 40 dB and the
+* point before it bracket the end of the range
 foreach side -1 1
   if $side < 0
     set levels = ( 1500 1000 500 )
@@ -117,15 +133,34 @@ foreach side -1 1
     let last = $supply_mv - 200
     set last_mv = \\"$&last\\"
   end
-  set edge_mv = $levels[3]
-  set target_mv = $middle_mv
-  set first = 1
-  set crossed = 0
+  set prev_out = $middle_out
+  set prev_gain = $middle_gain
+  set good_mv = $middle_mv
+  set good_out = $middle_out
+  set good_gain = $middle_gain
+  let offset = $middle_mv / 1000 - $middle_out
+  set offset = \\"$&offset\\"
+  set bad = 0
   set passed = 0
-  set visit = 0
-  set jumped = 0
+  set index = 1
+  set attempts = 0
 
-  while ($target_mv - $last_mv) * $side <= 0
+  * the output sits short of its target by the input voltage, so each level is aimed 0.5 mV past itself
+  * by the shortfall of the point before, and aimed again (twice at most) while it still falls short,
+  * never past the end of the sweep
+  while $index < 5
+    if $index < 4
+      let aim = $levels[$index] + $side * 0.5 + $offset * 1000
+      if (aim - $last_mv) * $side > 0
+        let aim = $last_mv
+      end
+      set target_mv = \\"$&aim\\"
+    else
+      if $bad > 0 | $middle_ok < 1
+        break
+      end
+      set target_mv = $last_mv
+    end
     let shift = $target_mv / 1000 - $common
     alter vshift dc = $&shift
     ac lin 1 1 1
@@ -135,80 +170,114 @@ foreach side -1 1
     let gain = db(ratio)
     set gain = \\"$&gain\\"
 
-    set retreat = 0
-    if $first > 0
-      let phase = ph(ratio) * 180 / pi
-      set middle_ok = 1
-      if abs(phase) > 45 | $gain < $floor_db
-        set middle_ok = 0
-        set crossed = 1
-      end
-    else
-      if $jumped > 0 & $crossed < 1 & $gain < $floor_db
-        * the gain fell below the floor between two levels: back to the last point, then 20 mV steps
-        set retreat = 1
-      else
-        if $crossed < 1 & $gain < $floor_db
-          let end_v = $prev_out + ($floor_db - $prev_gain) * ($out_dc - $prev_out) / ($gain - $prev_gain)
-          set crossed = 1
-          if $side < 0
-            set vout_min = \\"$&end_v\\"
-          else
-            set vout_max = \\"$&end_v\\"
-          end
-        end
-
-        * levels passed on this step, nearest first
-        foreach index 1 2 3
-          if $index > $passed
-            let level = $levels[$index] / 1000
-            if ($out_dc - level) * $side >= 0
-              set passed = $index
-              * no figure for a level at or behind the first point, which has nothing before it to interpolate from
-              if ($prev_out - level) * $side < 0
-                let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
-                set $names[$index] = \\"$&level_gain\\"
-              end
-            end
+    * levels passed on this step, nearest first, each read between this point and the one before
+    foreach rank 1 2 3
+      if $rank > $passed
+        let level = $levels[$rank] / 1000
+        if ($out_dc - level) * $side >= 0
+          set passed = $rank
+          if ($prev_out - level) * $side < 0
+            let level_gain = $prev_gain + (level - $prev_out) * ($gain - $prev_gain) / ($out_dc - $prev_out)
+            set $names[$rank] = \\"$&level_gain\\"
           end
         end
       end
     end
 
-    if $retreat > 0
-      let next = $prev_target + $side * 20
-      set target_mv = \\"$&next\\"
-      set visit = 3
-      set jumped = 0
-    else
-      set first = 0
-      set prev_out = \\"$out_dc\\"
-      set prev_gain = \\"$gain\\"
-      set prev_target = $target_mv
-      if $crossed > 0 & $passed > 2
-        break
-      end
-      * each level in turn, then 20 mV steps past the outer one
-      if $visit < 3
-        let count = $visit + 1
-        set visit = \\"$&count\\"
-        set target_mv = $levels[$visit]
-        set jumped = 1
+    if $bad < 1
+      if $gain < $floor_db
+        set bad = 1
+        set bad_mv = $target_mv
+        set bad_out = $out_dc
+        set bad_gain = $gain
       else
-        let next = $target_mv + $side * 20
-        set target_mv = \\"$&next\\"
-        set jumped = 0
+        set good_mv = $target_mv
+        set good_out = $out_dc
+        set good_gain = $gain
       end
+    end
+    set prev_out = $out_dc
+    set prev_gain = $gain
+    let offset = $target_mv / 1000 - $out_dc
+    set offset = \\"$&offset\\"
+
+    if $index < 4 & $passed < $index & $attempts < 2
+      let count = $attempts + 1
+      set attempts = \\"$&count\\"
+    else
+      let count = $index + 1
+      set index = \\"$&count\\"
+      set attempts = 0
+    end
+  end
+
+  * false position on the gain in dB inside the bracket, halving the weight of an end kept twice (Illinois),
+  * until the bracket is 20 mV wide or a point lies within 0.25 dB (about 1 mV) of the floor
+  if $middle_ok > 0 & $bad > 0
+    set weight_good = 1
+    set weight_bad = 1
+    set kept = 0
+    set tries = 0
+    let width = abs($good_out - $bad_out)
+    set width = \\"$&width\\"
+    set near_floor = 0
+    while $width > 0.02 & $near_floor < 1 & $tries < 8
+      let above = ($good_gain - $floor_db) * $weight_good
+      let below = ($bad_gain - $floor_db) * $weight_bad
+      let next = $good_mv + above * ($bad_mv - $good_mv) / (above - below)
+      set target_mv = \\"$&next\\"
+      let shift = $target_mv / 1000 - $common
+      alter vshift dc = $&shift
+      ac lin 1 1 1
+      let out_dc = real(v(probe))
+      set out_dc = \\"$&out_dc\\"
+      let ratio = v(out) / (v(inp) - v(inn))
+      let gain = db(ratio)
+      set gain = \\"$&gain\\"
+      if $gain >= $floor_db
+        if $kept > 0
+          let half = $weight_bad / 2
+          set weight_bad = \\"$&half\\"
+        end
+        set kept = 1
+        set weight_good = 1
+        set good_mv = $target_mv
+        set good_out = $out_dc
+        set good_gain = $gain
+      else
+        if $kept < 0
+          let half = $weight_good / 2
+          set weight_good = \\"$&half\\"
+        end
+        set kept = -1
+        set weight_bad = 1
+        set bad_mv = $target_mv
+        set bad_out = $out_dc
+        set bad_gain = $gain
+      end
+      let count = $tries + 1
+      set tries = \\"$&count\\"
+      let width = abs($good_out - $bad_out)
+      set width = \\"$&width\\"
+      if abs($gain - $floor_db) < 0.25
+        set near_floor = 1
+      end
+    end
+    let end_v = $good_out + ($good_gain - $floor_db) * ($bad_out - $good_out) / ($good_gain - $bad_gain)
+    if $side < 0
+      set vout_min = \\"$&end_v\\"
+    else
+      set vout_max = \\"$&end_v\\"
     end
   end
 
   * gain of 40 dB or more to the end of the sweep, so the range reaches at least that far
-  if $crossed < 1
-    echo note: gain at least $floor_db dB to the end of the sweep at $prev_out V
+  if $middle_ok > 0 & $bad < 1
+    echo note: gain at least $floor_db dB to the end of the sweep at $good_out V
     if $side < 0
-      set vout_min = \\"$prev_out\\"
+      set vout_min = \\"$good_out\\"
     else
-      set vout_max = \\"$prev_out\\"
+      set vout_max = \\"$good_out\\"
     end
   end
 end

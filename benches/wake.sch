@@ -79,10 +79,10 @@ C {devices/lab_pin.sym} 1940 0 0 1 {name=p20 sig_type=std_logic lab=out}
 C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
 .model swpreset sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .control
-op
-let rail = v(vdd)
+* supply and common mode from their sources, so no operating point is spent on reading them
+let rail = @vdd[dc]
 set rail = \\"$&rail\\"
-let common = v(inp)
+let common = @vinp[dc]
 set common = \\"$&common\\"
 set slowest = 0
 set settled = 0
@@ -90,7 +90,9 @@ set settled = 0
 * the output is high impedance in power-down, so the switch presets it until 0.5 us
 foreach start 0 $rail
   alter vpreset dc = $start
-  tran 2n 21u 0 10n
+  * the run ends 1 us past the 5 us limit; the output stays within 0.5 mV of its final value from
+  * 2 us on at every corner, and a run that has not settled by then fails its row
+  tran 2n 7u 0 20n
   let half = $rail / 2
   meas tran pd_fall when v(pd)=$&half fall=1 >> wake.meas
   let miss = abs(v(out) - $common) - 0.01 * $common

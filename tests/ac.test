@@ -47,9 +47,9 @@ test ac-below-unity {no unity-gain crossing, so no GB and no margin} -body {
     list [reading $run gbw_mhz] [reading $run pm_deg]
 } -result {none none}
 
-test ac-garbled-measure {a measure of a missing vector fails the run} -body {
-    set run [bench_run ac-garbled-measure ac twopole.spice \
-        -edit {{meas ac gbw_hz when gain_mag=0} {meas ac gbw_hz when gain_magn=0}}]
+test ac-garbled-vector {a missing vector fails the run} -body {
+    set run [bench_run ac-garbled-vector ac twopole.spice \
+        -edit {{log10(real(frequency))} {log10(real(frequencies))}}]
     list [reading $run gbw_mhz] [reading $run pm_deg]
 } -result {none none}
 
@@ -58,5 +58,16 @@ test ac-garbled_output.txt {only well-formed numbers are read as figures} -body 
     list [reading $run gain_db] [reading $run gbw_mhz] [reading $run pm_deg] \
         [reading $run gain_vv] [reading $run slew_rise] [reading $run sr_rise]
 } -result {7.397940e+01 none none none none none}
+
+# a0 f1 of onepole.spice crosses 0 dB at a0 f1, with 90 degrees of margin; the sweep ends at 1 GHz
+test ac-last-decade {a crossing at 900 MHz, between the last two points of the sweep} -body {
+    set run [bench_run ac-last-decade ac onepole.spice -param {a0 1000 f1 900k}]
+    list [near [reading $run gbw_mhz] 900.0 0.9] [near [reading $run pm_deg] 90.0 0.1]
+} -result {ok ok}
+
+test ac-past-sweep {a crossing at 1.1 GHz, past the end of the sweep, gives no GB and no margin} -body {
+    set run [bench_run ac-past-sweep ac onepole.spice -param {a0 1000 f1 1.1meg}]
+    list [reading $run gbw_mhz] [reading $run pm_deg]
+} -result {none none}
 
 cleanupTests

@@ -18,4 +18,15 @@ test slew-unsettled {a rise still under way at the falling edge gives no figure}
     list [reading $run sr_rise] [reading $run sr_fall]
 } -result {none none}
 
+# the 2 V step must end 0.2 us before the falling edge, 1 us after the rising one: at least 2.5 V/us
+test slew-just-settled {a rise at 2.7 V/us ends 60 ns before the plateau is read} -body {
+    set run [bench_run slew-just-settled slew slew.spice -param {rise_current 27u fall_current 70u}]
+    list [near [reading $run sr_rise] 2.7 0.0135] [near [reading $run sr_fall] 7.0 0.035]
+} -result {ok ok}
+
+test slew-just-unsettled {a rise at 2.3 V/us still under way when the plateau is read gives no figure} -body {
+    set run [bench_run slew-just-unsettled slew slew.spice -param {rise_current 23u fall_current 70u}]
+    list [reading $run sr_rise] [reading $run sr_fall]
+} -result {none none}
+
 cleanupTests

@@ -9,6 +9,7 @@ set high_knee {3162.2776601684 0.6 0.05 1.1 0.1}
 set clamp {3162.2776601684 0.6 0.05 1.25 0.015}
 set stops_short {3162.2776601684 0.6 0.05 1.13 0.01}
 set reaches {3162.2776601684 0.6 0.05 1.12 0.01}
+set between {3162.2776601684 0.8 0.05 0.9 0.05}
 
 set gains {gain_lo_db gain_hi_db gain_1v0_db gain_1v5_db gain_vdd_1v5_db gain_vdd_1v0_db gain_out_db}
 
@@ -74,6 +75,14 @@ foreach vdd {4.5 5.5} {
         concat [ends_near $run $curve $vdd] [gains_near $run $curve $vdd $gains]
     } -result {ok ok ok ok ok ok ok ok ok}
 }
+
+# 40 dB falls at 0.63 V and 4.27 V, between the outer two levels of each side, so the search starts there;
+# at 4.5 V the gain is 0 dB, and the output never gets there
+test swing-between-levels {ends of the range between two levels, and the gain at every level the output reaches} -body {
+    set run [knees_run swing-between-levels $between 5.0]
+    concat [ends_near $run $between 5.0] [reading $run gain_hi_db] \
+        [gains_near $run $between 5.0 {gain_lo_db gain_1v0_db gain_1v5_db gain_vdd_1v5_db gain_vdd_1v0_db gain_out_db}]
+} -result {ok ok none ok ok ok ok ok ok}
 
 test swing-param-replaces {a -param of a header name replaces its line} -body {
     knees_run swing-param-replaces $curve 4.5

@@ -28,6 +28,19 @@ test wake-last-entry {an output that settles, leaves the band and comes back} -b
     near [reading $run twake_us] [expr {3.0 + (2.7 - 2.5 * 1.01) / 4.0}] 0.02
 } -result ok
 
+# the run ends at 7 us and pd falls at 1 us, so an output that enters the band after 6 us of wake-up is not read
+test wake-late-entry {an output that enters the band 0.2 us before the end of the run} -body {
+    set run [bench_run wake-late-entry wake wake.spice \
+        -param {wake_delay 5.181u rise_current 100u fall_current 40u}]
+    near [reading $run twake_us] [wake_from_high 5.181 40] 0.02
+} -result ok
+
+test wake-past-run {an output that enters the band 0.1 us after the end of the run gives no figure} -body {
+    set run [bench_run wake-past-run wake wake.spice \
+        -param {wake_delay 5.481u rise_current 100u fall_current 40u}]
+    reading $run twake_us
+} -result none
+
 test wake-never {an output that never wakes gives no figure} -body {
     set run [bench_run wake-never wake wake_never.spice]
     reading $run twake_us

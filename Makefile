@@ -47,9 +47,12 @@ build/sizing/%.sch: design/%/draw.tcl specs/%.spec $(wildcard fcsize/*.tcl) \
 	bin/fcsize size specs/$*.spec --process sky130 --schematic $@.part > build/sizing/$*.txt
 	mv $@.part $@
 
-.PHONY: xschem-home
+.PHONY: xschem-home designs
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
+
+designs:
+	@echo $(DESIGNS)
 
 test: all
 	tests/run

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending.
+`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending. CI then prints, for every design, the run count and the median, largest and summed run time of each bench (`bin/runtimes build/signoff/NAME`), and its own wall time.
 
 The crossing study runs outside CI, and takes more than an hour on eight cores:
 

@@ -138,6 +138,8 @@ foreach side -1 1
   set good_mv = $middle_mv
   set good_out = $middle_out
   set good_gain = $middle_gain
+  set third_out = $middle_out
+  set third_gain = $middle_gain
   let offset = $middle_mv / 1000 - $middle_out
   set offset = \\"$&offset\\"
   set bad = 0
@@ -190,7 +192,11 @@ foreach side -1 1
         set bad_mv = $target_mv
         set bad_out = $out_dc
         set bad_gain = $gain
+        let latest_offset = $target_mv / 1000 - $out_dc
+        set latest_offset = \\"$&latest_offset\\"
       else
+        set third_out = $good_out
+        set third_gain = $good_gain
         set good_mv = $target_mv
         set good_out = $out_dc
         set good_gain = $gain
@@ -211,20 +217,67 @@ foreach side -1 1
     end
   end
 
-  * false position on the gain in dB inside the bracket, halving the weight of an end kept twice (Illinois),
-  * until the bracket is 20 mV wide or a point lies within 0.25 dB (about 1 mV) of the floor
+  * the end of the range on the parabola through the bracket and the last point to leave it, or on the
+  * straight line between the bracket's points where the parabola has no root inside; the next point is
+  * aimed there, or by false position with an end kept twice halved in weight (Illinois) where the
+  * parabola fails, until the bracket is 50 mV wide or the last point lies within 5 mV of the end
   if $middle_ok > 0 & $bad > 0
     set weight_good = 1
     set weight_bad = 1
     set kept = 0
     set tries = 0
-    let width = abs($good_out - $bad_out)
-    set width = \\"$&width\\"
-    set near_floor = 0
-    while $width > 0.02 & $near_floor < 1 & $tries < 8
-      let above = ($good_gain - $floor_db) * $weight_good
-      let below = ($bad_gain - $floor_db) * $weight_bad
-      let next = $good_mv + above * ($bad_mv - $good_mv) / (above - below)
+    set latest_out = $bad_out
+    set searching = 1
+    while $searching > 0
+      let end_v = $good_out + ($good_gain - $floor_db) * ($bad_out - $good_out) / ($good_gain - $bad_gain)
+      set on_parabola = 0
+      if abs($third_out - $good_out) > 1e-6 & abs($third_out - $bad_out) > 1e-6
+        let span = $bad_out - $good_out
+        let first_slope = ($bad_gain - $good_gain) / span
+        let second_slope = ($third_gain - $bad_gain) / ($third_out - $bad_out)
+        let curve = (second_slope - first_slope) / ($third_out - $good_out)
+        let linear = first_slope - curve * span
+        let excess = $good_gain - $floor_db
+        let root = linear ^ 2 - 4 * curve * excess
+        * roots as excess / half_sum and half_sum / curve, which keeps the one near the line exact
+        if root >= 0
+          let direction = 1
+          if linear < 0
+            let direction = -1
+          end
+          let half_sum = -(linear + direction * sqrt(root)) / 2
+          if abs(half_sum) > 0
+            let step = excess / half_sum
+            if step / span >= 0 & step / span <= 1
+              let end_v = $good_out + step
+              set on_parabola = 1
+            end
+          end
+          if abs(curve) > 0
+            let step = half_sum / curve
+            if step / span >= 0 & step / span <= 1
+              let end_v = $good_out + step
+              set on_parabola = 1
+            end
+          end
+        end
+      end
+
+      let width = abs($good_out - $bad_out)
+      if width <= 0.05 | abs(end_v - $latest_out) <= 0.005 | $tries >= 8
+        set searching = 0
+        break
+      end
+
+      * the output sits short of its target by the input voltage, as on the levels
+      let inside = (end_v - $good_out) / ($bad_out - $good_out)
+      if $on_parabola > 0 & inside > 0.02 & inside < 0.98
+        let next = (end_v + $latest_offset) * 1000
+      else
+        let above = ($good_gain - $floor_db) * $weight_good
+        let below = ($bad_gain - $floor_db) * $weight_bad
+        let next = $good_mv + above * ($bad_mv - $good_mv) / (above - below)
+      end
       set target_mv = \\"$&next\\"
       let shift = $target_mv / 1000 - $common
       alter vshift dc = $&shift
@@ -241,6 +294,8 @@ foreach side -1 1
         end
         set kept = 1
         set weight_good = 1
+        set third_out = $good_out
+        set third_gain = $good_gain
         set good_mv = $target_mv
         set good_out = $out_dc
         set good_gain = $gain
@@ -251,19 +306,18 @@ foreach side -1 1
         end
         set kept = -1
         set weight_bad = 1
+        set third_out = $bad_out
+        set third_gain = $bad_gain
         set bad_mv = $target_mv
         set bad_out = $out_dc
         set bad_gain = $gain
       end
+      set latest_out = $out_dc
+      let latest_offset = $target_mv / 1000 - $out_dc
+      set latest_offset = \\"$&latest_offset\\"
       let count = $tries + 1
       set tries = \\"$&count\\"
-      let width = abs($good_out - $bad_out)
-      set width = \\"$&width\\"
-      if abs($gain - $floor_db) < 0.25
-        set near_floor = 1
-      end
     end
-    let end_v = $good_out + ($good_gain - $floor_db) * ($bad_out - $good_out) / ($good_gain - $bad_gain)
     if $side < 0
       set vout_min = \\"$&end_v\\"
     else

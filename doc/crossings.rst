@@ -49,7 +49,7 @@ KLU           1e-4      15.743      25
 KLU           1e-5      15.743
 ============  ========  ==========  ==========
 
-The slew bench took 1 ns steps at most, which made a run at tt take about 300 s. It now takes steps of at most 10 ns. The deck of ``signoff sim signoff/fcamp.toml slew --corner tt --samples 0`` on commit 72f5dd8 was run with each step limit, four runs side by side, with KLU at the default reltol.
+The slew bench took 1 ns steps at most, which made a run at tt take about 300 s. It then took steps of at most 10 ns. The deck of ``signoff sim signoff/fcamp.toml slew --corner tt --samples 0`` on commit 72f5dd8 was run with each step limit, four runs side by side, with KLU at the default reltol.
 
 =================  ========  =============  =============
 tran               time (s)  SR+ (V/us)     SR- (V/us)
@@ -60,7 +60,7 @@ tran               time (s)  SR+ (V/us)     SR- (V/us)
 10n 7u             25        14.238         11.964
 =================  ========  =============  =============
 
-The swing bench takes a fresh operating point at every output level, and on this netlist every one needs gmin stepping. The bench sets ``.option noopiter``, which skips the direct Newton run that fails first (13.1 s to 8.5 s for two operating points). It goes from vdd/2 straight to each level, then takes 20 mV steps. Where the gain falls below 40 dB between two levels, it goes back to the last point and takes 20 mV steps from there, and tests/swing.test holds that case. The earlier walk took 100 mV steps to 0.5 V (vdd - 0.5 V) and 10 mV steps beyond, 83 operating points at tt against 27 now. With ``signoff sim signoff/fcamp.toml swing --corner tt --samples 0`` on commit 72f5dd8, a run took about 400 s with the earlier walk and 100 s to 113 s with the new one. The figures agree within 0.4 mV and 0.002 dB.
+The swing bench takes a fresh operating point at every output level, and on this netlist every one needs gmin stepping. The bench sets ``.option noopiter``, which skips the direct Newton run that fails first (13.1 s to 8.5 s for two operating points). At the time of the study it went from vdd/2 straight to each level, then took 20 mV steps, and where the gain fell below 40 dB between two levels it went back to the last point and took 20 mV steps from there. The walk before that took 100 mV steps to 0.5 V (vdd - 0.5 V) and 10 mV steps beyond, 83 operating points at tt against 27. With ``signoff sim signoff/fcamp.toml swing --corner tt --samples 0`` on commit 72f5dd8, a run took about 400 s with the earlier walk and 100 s to 113 s with the new one. The figures agree within 0.4 mV and 0.002 dB.
 
 ======  =============  =============  ==============  ================
 vdd     out low (V)    out high (V)   gain 1.5 V      gain vdd - 1 V
@@ -70,7 +70,7 @@ vdd     out low (V)    out high (V)   gain 1.5 V      gain vdd - 1 V
 5.5 V   0.3011 0.3011  5.1843 5.1843  78.987 78.989   71.742 71.743
 ======  =============  =============  ==============  ================
 
-Each pair is the earlier walk first and the new one second, and the gains are in dB.
+Each pair is the earlier walk first and the new one second, and the gains are in dB. The benches were made cheaper again after the study, with the same figures, and doc/signoff_cost.rst gives their present steps and walks.
 
 Corners
 -------
@@ -168,7 +168,7 @@ wake    5     494           98.8
 offset  30    126           4.2
 ======  ====  ============  ========
 
-The other three designs are not built, so their time is an estimate from these means, not a run. fcamp5p's locked rows are fcamp's, 35 runs each of ac, slew, swing and supply, 5 of wake and 30 of offset, about 4,800 s of runs or 600 s on eight cores. With own rows like fcamp's it would take about as long as fcamp, 1,250 s. fcamp_ls has no mismatch and no swing row, 20 runs and about 740 s of runs, in which the wake runs of about 100 s are the longest. With extraction and faults that is about 300 s. lshv's cell is small and its benches are not written; 200 s is assumed. The four together come to about 3,100 s, or 51 minutes of the 60. The swing bench is 40% of fcamp's spec time and the first place to cut if fcamp5p's own rows need more.
+The other three designs were not built, so their time was an estimate from these means, not a run. fcamp5p's locked rows are fcamp's, 35 runs each of ac, slew, swing and supply, 5 of wake and 30 of offset, about 4,800 s of runs or 600 s on eight cores. With own rows like fcamp's it would take about as long as fcamp, 1,250 s. fcamp_ls has no mismatch and no swing row, 20 runs and about 740 s of runs, in which the wake runs of about 100 s are the longest. With extraction and faults that is about 300 s. lshv's cell is small and its benches are not written; 200 s is assumed. The four together came to about 3,100 s, or 51 minutes of the 60. The benches have since been made cheaper with the same figures, and doc/signoff_cost.rst gives the run times and the estimate for four designs that follow.
 
 Not run
 -------

@@ -1,7 +1,7 @@
 Design review of fcamp
 ======================
 
-The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), and those of the review of the fcsize sizing (R18 and R19). Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), those of the review of the fcsize sizing (R18 and R19), and the sign-off cost found in the review of the crossing study (R22). R20 and R21 of that review are not taken up yet. Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - The falling slew kept 4.6% at three sigma at tt, and no sample failed, so a row that every sample must hold would not show a further loss of margin.
      - Rows on the mean less three sigma at tt, ss_hot and fs_cold, at least 11 V/us and 11 MHz, 10% over the limits.
      - own rows cross_slew_rise_3sigma, cross_slew_fall_3sigma and cross_gbw_3sigma of signoff/fcamp.toml
+   * - R22
+     - medium
+     - The sign-off of fcamp alone cost about 10,700 s of simulation (swing 43%, ac 26%, slew 20%, wake 8%), 1130 s to 1530 s of CI on eight cores, and fcamp5p and fcamp_ls repeat the amplifier's benches, so four designs did not fit the 60 minutes of CI.
+     - Every bench was measured at tt for loading, operating points and analysis points. The ac bench takes 10 points a decade read by quadratics, the slew and wake runs end 1 us past what they measure, the swing bench aims at its levels and searches for the 40 dB ends on a parabola (13 operating points at tt against 30), and ``.option noopiter`` skips the direct Newton run that never converges. With every row, corner, supply and sample kept, the spec check's runs fell from 14,659 s to 6,264 s on eight cores (commits 59f6744 and 1489746), and 689 figures agree within their bars. The third that was aimed for is not reached. Loading and one operating point a run, and the swing bench's further operating points, are most of what is left.
+     - doc/signoff_cost.rst (``bin/runtimes``, which CI runs after every sign-off, and ``study/compare.tcl`` for the figures before and after)

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh study/compare.tcl BEFORE.csv AFTER.csv
+package require csv
 
 # agreement bar of each unit, absolute in the unit or relative in percent
 set bars {
@@ -18,39 +19,6 @@ set bars {
 proc fail {message} {
     puts stderr "compare: $message"
     exit 1
-}
-
-# signoff quotes a where that holds a comma ("tt, 3sigma of 30 samples")
-proc fields {line} {
-    set result {}
-    set field ""
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$quoted} {
-            if {$char ne "\""} {
-                append field $char
-            } elseif {[string index $line $i+1] eq "\""} {
-                append field \"
-                incr i
-            } else {
-                set quoted 0
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend result $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "a quote is not closed"
-    }
-    lappend result $field
-    return $result
 }
 
 proc load {path} {
@@ -73,9 +41,8 @@ proc load {path} {
     foreach line [lrange $lines 1 end] {
         incr number
         set at $path:$number
-        if {[catch {fields $line} parts]} {
-            fail "$at: $parts"
-        }
+        # signoff quotes a where that holds a comma ("tt, 3sigma of 30 samples")
+        set parts [csv::split $line]
         if {[llength $parts] != 5} {
             fail "$at: [llength $parts] fields in place of 5"
         }

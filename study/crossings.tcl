@@ -3,6 +3,8 @@
 # usage: tclsh study/crossings.tcl CONFIG -benches "ac slew ..." -vdd "4.5 5.0 5.5" DIR ...
 # the high end of the swing moves with the rail, so swing_high is judged against vdd - 0.5 V
 
+package require csv
+
 namespace eval crossings {
     # the columns of the crossing table: row, heading
     variable columns {
@@ -36,7 +38,7 @@ proc crossings::values {path} {
     }
     set records {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: unparsed line: $line"
         }

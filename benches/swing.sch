@@ -231,7 +231,7 @@ foreach side -1 1
     while $searching > 0
       let end_v = $good_out + ($good_gain - $floor_db) * ($bad_out - $good_out) / ($good_gain - $bad_gain)
       set on_parabola = 0
-      if abs($third_out - $good_out) > 1e-6 & abs($third_out - $bad_out) > 1e-6
+      if abs($third_out - $good_out) > 1e-6 & abs($third_out - $bad_out) > 1e-6 & abs($bad_out - $good_out) > 1e-6
         let span = $bad_out - $good_out
         let first_slope = ($bad_gain - $good_gain) / span
         let second_slope = ($third_gain - $bad_gain) / ($third_out - $bad_out)

@@ -91,7 +91,7 @@ set settled = 0
 foreach start 0 $rail
   alter vpreset dc = $start
   * the run ends 1 us past the 5 us limit; the output stays within 0.5 mV of its final value from
-  * 2 us on at every corner, and a run that has not settled by then fails its row
+  * 2 us on at tt, ss_hot and fs_cold, and a run that has not settled by then fails its row
   tran 2n 7u 0 20n
   let half = $rail / 2
   meas tran pd_fall when v(pd)=$&half fall=1 >> wake.meas

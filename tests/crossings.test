@@ -8,6 +8,7 @@ source [file join $root study crossings.tcl]
 source [file join $root study load.tcl]
 source [file join $root study oparea.tcl]
 source [file join $root study wires.tcl]
+source [file join $root study mismatch.tcl]
 
 proc script {name args} {
     global root
@@ -320,5 +321,68 @@ test wires-no-env {without the wire factors the command fails} -body {
     array set ::env $saved
     set result
 } -match glob -result {1 *SIGNOFF_HEADER is not set*}
+
+# --- mismatch.tcl
+
+proc mismatch {args} {
+    global cases
+    script mismatch.tcl $cases/mismatch/config.toml -benches "ac supply" {*}$args
+}
+
+# the status and the lines of a table that name a figure, each without its spacing
+proc figure_lines {output figure} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[string match "*| $figure *" $line]} {
+            lappend found [regsub -all {\s+} [string trim $line "| "] " "]
+        }
+    }
+    return $found
+}
+
+# by hand: 11.67, 12.0, 12.33 have a mean of 12 and a sigma of 0.33, so 12 - 3 x 0.33 = 11.01;
+# 11.6634, 12.0, 12.3366 have a sigma of 0.3366, so 12 - 3 x 0.3366 = 10.9902
+test mismatch-edge {a 3-sigma edge and a sample on their bars are met, and each just past them is missed} -body {
+    lassign [mismatch $cases/mismatch/met] met_status met
+    lassign [mismatch $cases/mismatch/missed] missed_status missed
+    list $met_status [figure_lines $met ac.gbw_mhz] [figure_lines $met ac.pm_deg] [regexp {missed:} $met] \
+        $missed_status [lrange [split $missed \n] end-1 end]
+} -result {0 {{hot vdd=4.5 | ac.gbw_mhz | MHz | 3 | 11.67 | 12.00 | 0.3300 | 11.01 | 10.00 | 11.00 | met}} {{hot vdd=4.5 | ac.pm_deg | degree | 3 | 60.00 | 61.00 | 1.000 | 58.00 | 60.00 | - | met}} 0 0 {{- missed at hot vdd=4.5: ac.gbw_mhz, 3-sigma edge 10.99 MHz, at least 11 MHz} {- missed at hot vdd=4.5: ac.pm_deg, worst sample 59.99 degree, at least 60 degree}}}
+
+test mismatch-sample-low {one sample under the limit is missed even where the 3-sigma edge is also missed} -body {
+    lassign [mismatch $cases/mismatch/sample_low] status output
+    list $status [lrange [split $output \n] end-1 end]
+} -result {0 {{- missed at hot: ac.gbw_mhz, worst sample 9.990 MHz, at least 10 MHz} {- missed at hot: ac.gbw_mhz, 3-sigma edge 4.148 MHz, at least 11 MHz}}}
+
+test mismatch-order {the least sample of a lower limit and the largest of an upper limit, first or last} -body {
+    set result {}
+    foreach case {order_a order_b} {
+        lassign [mismatch $cases/mismatch/$case] status output
+        lappend result $status [figure_lines $output ac.gbw_mhz] [figure_lines $output supply.supply_current_ma]
+    }
+    set result
+} -result {0 {{hot | ac.gbw_mhz | MHz | 3 | 13.00 | 13.50 | 0.5000 | 12.00 | 10.00 | 11.00 | met}} {{hot | supply.supply_current_ma | mA | 3 | 0.4400 | 0.4200 | 0.02000 | 0.4800 | 1.000 | 1.100 | met}} 0 {{hot | ac.gbw_mhz | MHz | 3 | 13.00 | 13.50 | 0.5000 | 12.00 | 10.00 | 11.00 | met}} {{hot | supply.supply_current_ma | mA | 3 | 0.4400 | 0.4200 | 0.02000 | 0.4800 | 1.000 | 1.100 | met}}}
+
+test mismatch-tighter-bar {of two rows for each sample the tighter limit is taken, in either order} -body {
+    set bars [mismatch::bars $cases/mismatch/config.toml {ac supply}]
+    list [dict get $bars ac.gbw_mhz each] [dict get $bars ac.pm_deg each] \
+        [dict get $bars ac.gbw_mhz 3sigma] [dict get $bars supply.supply_current_ma 3sigma]
+} -result {{min 10} {min 60} {min 11} {max 1.1}}
+
+# by hand: 1, 2, 3, 4 have a mean of 2.5 and sum of squares of 5, so sigma = sqrt(5 / 3) = 1.29099
+test mismatch-statistics {mean, sigma over n - 1, least and largest} -body {
+    lassign [mismatch::statistics {4 1 3 2}] mean sigma low high
+    list $mean [format %.5f $sigma] $low $high [catch {mismatch::statistics {4}}]
+} -result {2.5 1.29099 1 4 1}
+
+test mismatch-bad-input {a garbled value, an unparsed line, a missing figure, a missing sample, rows that disagree, the schematic, too few samples, no samples and a missing file each fail} -body {
+    set result {}
+    foreach case {garbled unparsed no_pm one_short disagree schematic nominal none} {
+        lappend result [lindex [mismatch $cases/mismatch/$case] 0]
+    }
+    lappend result [lindex [mismatch -samples 4 $cases/mismatch/met] 0] \
+        [lindex [mismatch -samples x $cases/mismatch/met] 0] \
+        [lindex [script mismatch.tcl $cases/mismatch/config.toml $cases/mismatch/met] 0]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -34,22 +34,22 @@ proc near {value expected tolerance} {
 set fcamp [sky130 {}]
 
 # steps against the same relations worked from the constants file
-test sky130-step1-units {I3 is 14 units of ibias} -body {
+test sky130-step1-units {I3 is 16 units of ibias} -body {
     list [dict get $fcamp tail_units] [fixed [expr {[dict get $fcamp i3] * 1e6}] 3]
-} -result {14 140.000}
+} -result {16 160.000}
 
 test sky130-step1-round-up {a slew target between units takes the next unit} -body {
     list [dict get [sky130 {slew_target 13.01e6}] tail_units] [dict get [sky130 {slew_target 12.99e6}] tail_units]
 } -result {14 13}
 
 test sky130-step3 {S4 = 2 I4 / (KP'p VSD(sat)^2) with the tt constants} -body {
-    set expected [expr {2.0 * 1.23 * 140e-6 / ([dict get $tt kp_p] * 0.13 ** 2)}]
+    set expected [expr {2.0 * 1.23 * 160e-6 / ([dict get $tt kp_p] * 0.13 ** 2)}]
     near [dict get $fcamp s4] $expected 1e-9
 } -result 1
 
 test sky130-step5 {S1 = (2 pi GB CL)^2 / (KP'n I3)} -body {
-    set gm [expr {2.0 * acos(-1.0) * 15e6 * 10e-12}]
-    near [dict get $fcamp s1] [expr {$gm ** 2 / ([dict get $tt kp_n] * 140e-6)}] 1e-9
+    set gm [expr {2.0 * acos(-1.0) * 15.5e6 * 10e-12}]
+    near [dict get $fcamp s1] [expr {$gm ** 2 / ([dict get $tt kp_n] * 160e-6)}] 1e-9
 } -result 1
 
 test sky130-step6-body-effect {VT1 at the tail's VSB, ss -40 C, is above VT at VSB = 0 and closes the loop} -body {
@@ -64,7 +64,7 @@ test sky130-step6-body-effect {VT1 at the tail's VSB, ss -40 C, is above VT at V
 test sky130-step6-margin {M3 is sized for VDS(sat) = tail - tail_margin at ss -40 C} -body {
     set cold [dict get $others ss_cold]
     set head [expr {[dict get $fcamp v_tail_cold] - 0.24}]
-    near [dict get $fcamp s3] [expr {2.0 * 140e-6 / ([dict get $cold kp_n] * $head ** 2)}] 1e-9
+    near [dict get $fcamp s3] [expr {2.0 * 160e-6 / ([dict get $cold kp_n] * $head ** 2)}] 1e-9
 } -result 1
 
 # headroom of step 6 just past 50 mV and just inside it
@@ -242,7 +242,7 @@ test sky130-gain-inside {gain_min just below Avd sizes} -body {
 set pdiss [dict get $fcamp pdiss]
 test sky130-power {supply current: I3 + I10 + I11, the reference branches (50 uA together) and ibias} -body {
     fixed [expr {[dict get $fcamp idd] * 1e6}] 1
-} -result [fixed [expr {140 + 2 * (1.23 * 140 - 70) + 50 + 10}] 1]
+} -result [fixed [expr {160 + 2 * (1.23 * 160 - 80) + 50 + 10}] 1]
 
 test sky130-power-past {pdiss_max just below Pdiss is refused} -body {
     string match "step 9: Pdiss*above pdiss_max*" [sky130_refusal [list pdiss_max [expr {$pdiss * 0.999}]]]

@@ -60,9 +60,16 @@ proc within {value expected fraction} {
 }
 
 # fcamp at tt: gm1, GB, gain above 90 dB, both slews and the supply current
-proc fcamp_figures {gm1 gb gain sr_rise sr_fall idd} {
-    list [within $gm1 1.0e-3 0.1] [within $gb 15e6 0.1] [expr {$gain > 31623 ? "ok" : "gain $gain"}] \
-        [within $sr_rise 13.2e6 0.1] [within $sr_fall 13.2e6 0.1] [within $idd 0.4e-3 0.1]
+# fcamp's figures at tt: the committed schematic's, and those of the 14-unit fcamp that the
+# fixture was captured from
+set fcamp_expected {gm1_near 1.1e-3 gb_near 17e6 sr_rise_near 17e6 sr_fall_near 13.7e6 idd_near 0.47e-3}
+set fixture_expected {gm1_near 1.0e-3 gb_near 15e6 sr_rise_near 13.2e6 sr_fall_near 13.2e6 idd_near 0.4e-3}
+
+proc fcamp_figures {expected gm1 gb gain sr_rise sr_fall idd} {
+    dict with expected {
+        list [within $gm1 $gm1_near 0.1] [within $gb $gb_near 0.1] [expr {$gain > 31623 ? "ok" : "gain $gain"}] \
+            [within $sr_rise $sr_rise_near 0.1] [within $sr_fall $sr_fall_near 0.1] [within $idd $idd_near 0.1]
+    }
 }
 
 # bin/fcsize verify with fcsize::hand_figures replaced by one that returns hand
@@ -176,7 +183,7 @@ v(fl)              4.800 V         4.900 V    +0.100 V     0.15 V  pass}
 test verify-parse-fixture {the captured output gives the figures of fcamp} -body {
     set deck [file join $fixture deck.spice]
     set figures [fcsize::verify::parse [fcsize::verify::read_output [file join $fixture ngspice.out]] $deck]
-    list [lsort [dict keys $figures]] {*}[fcamp_figures [dict get $figures gm_m1] [dict get $figures gb] \
+    list [lsort [dict keys $figures]] {*}[fcamp_figures $::fixture_expected [dict get $figures gm_m1] [dict get $figures gb] \
         [dict get $figures gain] [dict get $figures sr_rise] [dict get $figures sr_fall] [dict get $figures idd]]
 } -result {{gain gb gm_m1 gm_m3 id_m1 id_m3 idd sr_fall sr_rise v_fl v_fr v_nb1 v_nb2 v_nb3 v_pb1 v_pb2 v_pb3 v_tail} ok ok ok ok ok ok}
 
@@ -237,7 +244,7 @@ test verify-simulate-fcamp {fcamp at tt, with GB near gm1 / (2 pi CL) and slew n
     set gm1 [dict get $result gm M1]
     set cl [dict get $fcamp_conditions cl]
     set slew [expr {[dict get $result id M3] / $cl}]
-    concat [fcamp_figures $gm1 [dict get $result gb] [dict get $result gain] \
+    concat [fcamp_figures $::fcamp_expected $gm1 [dict get $result gb] [dict get $result gain] \
             [dict get $result sr_rise] [dict get $result sr_fall] [dict get $result idd]] \
         [within [dict get $result gb] [expr {$gm1 / (2 * acos(-1) * $cl)}] 0.1] \
         [within [dict get $result sr_rise] $slew 0.15] [within [dict get $result sr_fall] $slew 0.15] \
@@ -245,8 +252,8 @@ test verify-simulate-fcamp {fcamp at tt, with GB near gm1 / (2 pi CL) and slew n
 } -result {ok ok ok ok ok ok ok ok ok {fl fr nb1 nb2 nb3 pb1 pb2 pb3 tail}}
 
 # fcamp's simulated figures, rounded, as a stand-in for fcsize::hand_figures
-set stub_hand [dict create gm1 1.0e-3 gb 15e6 slew 12.3e6 gain 4.3e5 idd 0.4e-3 \
-    nodes {nb1 0.93 pb1 3.86 pb2 3.61 nb2 1.12 nb3 3.51 pb3 2.58 tail 1.24 fl 4.80 fr 4.80} \
+set stub_hand [dict create gm1 1.1e-3 gb 17e6 slew 15.3e6 gain 4.4e5 idd 0.47e-3 \
+    nodes {nb1 0.91 pb1 3.88 pb2 3.65 nb2 1.08 nb3 3.45 pb3 2.56 tail 1.23 fl 4.80 fr 4.80} \
     conditions $fcamp_conditions]
 
 test verify-command-pass {figures near the simulated ones pass} -body {

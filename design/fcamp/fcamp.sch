@@ -12,26 +12,26 @@ C {devices/ipin.sym} 2180 -240 0 1 {name=p_inn lab=inn}
 C {devices/opin.sym} 2620 -400 0 0 {name=p_out lab=out}
 C {devices/ipin.sym} 160 -540 0 0 {name=p_ibias lab=ibias}
 C {devices/ipin.sym} 140 320 0 0 {name=p_pd lab=pd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=M1 W=76.96 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 1 {name=M2 W=76.96 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1930 -130 0 0 {name=M3 W=253.4 L=2 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -720 0 1 {name=M4 W=1149.08 L=2 nf=46 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -720 0 0 {name=M5 W=1149.08 L=2 nf=46 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 1 {name=M6 W=574.56 L=1 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=M7 W=574.56 L=1 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -480 0 1 {name=M6P W=218.2 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M7P W=218.2 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 1 {name=M8P W=43.88 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -320 0 0 {name=M9P W=43.88 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 1 {name=M8 W=345.24 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -200 0 0 {name=M9 W=345.24 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -80 0 1 {name=M10 W=345.24 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -80 0 0 {name=M11 W=345.24 L=1 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MB1 W=18.1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -80 0 0 {name=MB2 W=36.2 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -240 0 0 {name=M1 W=71.88 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -240 0 1 {name=M2 W=71.88 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1930 -130 0 0 {name=M3 W=335.84 L=2 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -720 0 1 {name=M4 W=1313.28 L=2 nf=54 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -720 0 0 {name=M5 W=1313.28 L=2 nf=54 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 1 {name=M6 W=656.6 L=1 nf=28 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -600 0 0 {name=M7 W=656.6 L=1 nf=28 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -480 0 1 {name=M6P W=249.3 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -480 0 0 {name=M7P W=249.3 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 1 {name=M8P W=50.16 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -320 0 0 {name=M9P W=50.16 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -200 0 1 {name=M8 W=394.56 L=1 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -200 0 0 {name=M9 W=394.56 L=1 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -80 0 1 {name=M10 W=394.56 L=1 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -80 0 0 {name=M11 W=394.56 L=1 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -80 0 0 {name=MB1 W=20.99 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 -80 0 0 {name=MB2 W=41.98 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -720 0 0 {name=MB3 W=133.44 L=2 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 -600 0 0 {name=MB4 W=112.45 L=1 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -80 0 0 {name=MB5 W=18.1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -80 0 0 {name=MB5 W=20.99 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -720 0 0 {name=MB6 W=11.39 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -600 0 0 {name=MB7 W=56.22 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -720 0 0 {name=MB8 W=66.72 L=2 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -42,7 +42,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -720 0 0 {name=MB12 W=33.36 L=2 nf=2 mul
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -600 0 0 {name=MB13 W=28.1 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -200 0 0 {name=MB14 W=3.61 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 -80 0 0 {name=MB15 W=3.61 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -80 0 0 {name=MB16 W=18.1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -80 0 0 {name=MB16 W=20.99 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -600 0 0 {name=MB17 W=63.69 L=2 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -720 0 0 {name=MB18 W=63.69 L=2 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 260 0 0 {name=MPD1 W=2.32 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -3,12 +3,12 @@ Crossing study of fcamp
 
 fcamp is signed off at the five corners of ``signoff/fcamp.limits.toml``. All five are at 5.0 V, and each ties one MOS corner to one temperature and one R and C corner. The specification allows MOS corners from ss to ff, R and C corners from low to high independently of the MOS corner, temperatures from -40 C to 125 C and supplies from 4.5 V to 5.5 V. The crossing study runs fcamp's binding benches (ac, slew, swing, supply and wake) at the combinations that the limits file leaves out, on the layout extracted with wire resistance. It also gives the operating area of every transistor against the kit's ratings and the phase margin against load.
 
-``make -j8 crossings`` runs the study. Each run is a ``signoff sim`` of ``study/crossings.toml``, which includes ``signoff/fcamp.toml`` and adds four corners of its own. Every run has its own folder under ``build/crossings/`` and runs one ngspice at a time, and make spreads the runs over the cores. The study is not part of ``make test``. The runs below were made on commits dbdc182 to 005070f, which differ only in the study's scripts. They took 78 minutes on eight cores, which a sign-off run shared for part of that time.
+``make -j8 crossings`` runs the study. Each run is a ``signoff sim`` of ``study/crossings.toml``, which includes ``signoff/fcamp.toml`` and adds four corners of its own. Every run has its own folder under ``build/crossings/`` and runs one ngspice at a time, and make spreads the runs over the cores. The study is not part of ``make test``. The tables below are from ``make -j4 crossings`` on commit dcfefe3, which has 16 tail units and a GB target of 15.5 MHz (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings), while a sign-off run shared the machine for its first 36 minutes. It took 90 minutes. The figures quoted from earlier runs name their commits. The first study, on commits dbdc182 to 005070f with 14 tail units, found no miss without mismatch, and its mismatch runs on commit 3956c3d found the two misses that the new targets mend (section Mismatch at the crossings).
 
 Wire resistance
 ---------------
 
-The cell entry of ``signoff/fcamp.toml`` sets ``parasitics = "rc"``, so every extracted figure includes wire resistance. The extracted netlist holds 318 devices, about 11,500 resistors and 980 capacitors (12,814 lines from ``signoff extract``, against 565 with capacitance only). The wiring capacitance is 4497 fF, as before. Two extractions of the same layout cut the wires into different pieces (11,508 to 11,524 resistors over four runs), and the figures move a little between them. The same ac deck at ss_hot gave a phase margin of 75.309 degrees and 75.325 degrees, and a GB of 12.0017 MHz and 12.0025 MHz, on two extractions. The gate of each input device, for example, is reached through about 560 ohm of poly per finger. No bench sets an ``.ic``, so the benches needed no change to reach the split nets.
+The cell entry of ``signoff/fcamp.toml`` sets ``parasitics = "rc"``, so every extracted figure includes wire resistance. The extracted netlist holds 318 devices, about 11,500 resistors and 980 capacitors (12,814 lines from ``signoff extract``, against 565 with capacitance only). The wiring capacitance is 4497 fF, as before. Two extractions of the same layout cut the wires into different pieces (11,508 to 11,524 resistors over four runs), and the figures move a little between them. The same ac deck at ss_hot gave a phase margin of 75.309 degrees and 75.325 degrees, and a GB of 12.0017 MHz and 12.0025 MHz, on two extractions. The gate of each input device, for example, is reached through about 560 ohm of poly per finger. No bench sets an ``.ic``, so the benches needed no change to reach the split nets. With 16 tail units (commit dcfefe3) the wiring is 4947 fF and 12,962 resistors.
 
 ``signoff run signoff/fcamp.toml`` in .ci/run on commit a826b55, on a clean clone with an empty HOME, ended in SIGNOFF PASS on this netlist, with every binding and own row met and faults 8 of 8. The rows that moved against the last run with capacitance only (commit 37a442b, section Sign-off of doc/fcamp_sizing.rst), worst corner or sample:
 
@@ -100,9 +100,28 @@ Results
 
 A cell holds the worst value of the row over the runs at that corner and supply, and (x) marks a miss. The stretch rows gain_swing_low, gain_swing_high and gain_stretch gate nothing, and are listed in signoff/pending at their sign-off figures.
 
-No binding row misses at any crossing. The narrowest margins are GB at 4.5 V with a common mode of 1.5 V at 125 C (11.21 MHz at ss_hot and at ss_cold's 125 C point, against 10 MHz), the falling slew at 4.5 V (11.86 V/us at fs_cold), and the gain at 4.5 V with the output at 3.5 V, which is vdd - 1.0 V there (72.57 dB at ss_cold). The supply changes little else: the current grows from 0.413 mA at 4.5 V to 0.431 mA at 5.5 V, and the power-down current stays below 0.012 uA. As no crossing misses, no cross_* row was added to ``signoff/fcamp.toml`` and none is listed in signoff/pending.
+No binding row misses at any crossing. The narrowest margins are GB at 4.5 V with a common mode of 1.5 V at 125 C (11.93 MHz at ss_hot and at ss_cold's 125 C point, against 10 MHz), the falling slew at 4.5 V (12.94 V/us at ff_cold and 12.95 V/us at fs_cold), and the gain at 4.5 V with the output at 3.5 V, which is vdd - 1.0 V there (72.01 dB at ss_cold). The supply changes little else: the current grows from 0.465 mA at 4.5 V to 0.485 mA at 5.5 V, and the power-down current stays below 0.013 uA. On commit 005070f, with 14 tail units and a GB target of 15 MHz, the same margins were 11.21 MHz, 11.86 V/us at fs_cold and 72.57 dB. As no crossing misses without mismatch, no cross_* row was added for the nominal runs.
 
 ss_hot_low_rc gives the figures of ss_hot, and ff_cold_high_rc those of ff_cold, within 0.03 degrees of phase margin and in the fourth digit of every other figure. fcamp holds no resistor or capacitor, and signoff's R and C corners only select the kit's resistor and capacitor models, so the extracted wires keep one value at every corner. Section Wires at the kit's R and C corners scales the wires instead, and signoff/pending lists the corners' reach as a tool row.
+
+Mismatch at the crossings
+-------------------------
+
+The mismatch rows of sign-off run at 5.0 V and a common mode of 2.5 V. The study also runs the ac and slew benches over 100 mismatch samples, on its own seed 2601, at the three crossings where the nominal runs of commit 005070f left the least room: ss_hot with 4.5 V and a common mode of 1.5 V for GB, fs_cold with 4.5 V for the falling slew, and ss_cold with 4.5 V and a common mode of 3.5 V for the gain. The ac runs at fs_cold take a common mode of 1.5 V, and the slew bench has none. Each is one ``signoff sim`` of ``make crossings``, for example ``signoff sim study/crossings.toml --samples 100 --seed 2601 -j 1 ac --corner ss_hot --at vdd=4.5 --at vcm=1.5``.
+
+``study/mismatch.tcl`` reads the runs and gives the worst sample, the mean, the sigma over n - 1 and the mean less three sigma of each figure at each crossing. Every sample is judged against the limit of its row, and the mean less three sigma against the bar of the figure's 3sigma row (11 MHz for GB and 11 V/us for the slews). The gain and the phase margin have no 3sigma row, so only their samples are judged. ``tests/crossings.test`` holds a case just past each bar, the worst sample first and last, and each kind of bad input, and checks the mean and sigma against a hand figure.
+
+On commit 3956c3d, with 14 tail units and a GB target of 15 MHz, two figures fell under their 3-sigma bars:
+
+.. include:: crossings/fcamp_mismatch_before.rst
+
+Every sample met its limit, and the gain and the phase margin kept over 4 dB and 13 degrees at their worst samples. The falling slew stays short of I3 / CL because of the dip of nb1 (doc/fcamp_sizing.rst, section Design checks). Both were mended through fcsize's inputs. Commit dcfefe3 sizes the tail for 16 units and the pair for a GB of 15.5 MHz (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings, which gives the four attempts), and ``make crossings`` on that commit gives:
+
+.. include:: crossings/fcamp_mismatch.rst
+
+GB and both slews now keep at least 5.9% over their 3-sigma bars at every crossing. The least is GB at ss_hot, 11.65 MHz at three sigma against 11 MHz (10.90 MHz before), and the falling slew keeps 12.18 V/us at fs_cold (10.99 V/us before). The gain at ss_cold with the output at 3.5 V fell by 0.6 dB on the mean, to a worst sample of 70.89 dB against 66 dB. A second seed gives the same: ``signoff sim study/crossings.toml ac --corner ss_hot --at vdd=4.5 --at vcm=1.5 --samples 100 --seed 2602`` and the slew run at fs_cold on the same seed, on commit dcfefe3, put GB at 11.61 MHz and the falling slew at 12.00 V/us at three sigma.
+
+No cross_* row was added for the 4.5 V crossings. An own row in CI would run at most 30 samples, and the two crossings with the least room would add about 30 ac runs and 30 slew runs, some 750 s of runs at the mean run times of the CI run in doc/signoff_cost.rst (8.3 s for ac and 16.7 s for slew), or 13% of fcamp's spec check. fcamp5p would repeat them. The estimate of that document leaves about 22 minutes of the 60 on eight cores for four designs and none on two, so the rows are left to the study. The rows cross_gbw_3sigma and cross_slew_fall_3sigma at 5.0 V track the same figures in CI, and the study is run again at every change of sizing.
 
 Wires at the kit's R and C corners
 ----------------------------------
@@ -133,11 +152,11 @@ The ratings are those of the SkyWater SKY130 PDK documentation, Device details, 
 
 .. include:: crossings/fcamp_oparea.rst
 
-Every transistor stays within the ratings at every corner and supply. At 5.5 V the supply reaches the VGS rating, the largest VGS that any gate sees: the power-down switches and the PMOS cascodes take the full supply between gate and source or drain, and in power-down with the output held at a rail several devices see the full supply from drain to source. VDS goes up to 5.53 V (M7P, in power-down with the output at 0 V), because the node between M7 and M7P floats up to 30 mV above vdd there. At 4.5 V every figure is at most 4.5 V.
+Every transistor stays within the ratings at every corner and supply. At 5.5 V the supply reaches the VGS rating, the largest VGS that any gate sees: the power-down switches and the PMOS cascodes take the full supply between gate and source or drain, and in power-down with the output held at a rail several devices see the full supply from drain to source. VDS goes up to 5.50 V (M7P, in power-down with the output at 0 V). On commit 005070f it was 5.53 V there, because the node between M7 and M7P floated 30 mV above vdd. At 4.5 V every figure is at most 4.5 V.
 
-The input pair is the only place where the substrate current matters. Its drains sit at the folding nodes, about 0.25 V below vdd, so its VDS grows as the common mode falls. At ss_hot and 5.0 V with the output at 2.5 V, each input device has a VDS of 4.26 V and sinks 1.81 uA into the substrate at a common mode of 1.5 V, 0.23 uA at 2.5 V and 0.007 uA at 3.5 V. The most is 7.53 uA for each input device, at fs_cold and 5.5 V, with a common mode of 1.5 V. All NMOS together sink at most 2.3 uA at 4.5 V, 6.7 uA at 5.0 V and 16.0 uA at 5.5 V (fs_cold, common mode 1.5 V, output at vdd - 0.5 V). This current leaves through vss, which must carry it. It also gives the folding nodes a conductance, which is why the gain at a common mode of 1.5 V is near 79 dB against over 100 dB at 2.5 V (section Results). The next largest are MB2 (0.88 uA) and MB5, the sinks of the pb1 and pb2 branches, whose drains sit one PMOS gate voltage below vdd.
+The input pair is the only place where the substrate current matters. Its drains sit at the folding nodes, about 0.25 V below vdd, so its VDS grows as the common mode falls. At ss_hot and 5.0 V with the output at 2.5 V, each input device has a VDS of 4.28 V and sinks 2.07 uA into the substrate at a common mode of 1.5 V, 0.26 uA at 2.5 V and 0.008 uA at 3.5 V. The most is 8.6 uA for each input device, at fs_cold and 5.5 V, with a common mode of 1.5 V. All NMOS together sink at most 2.6 uA at 4.5 V, 7.6 uA at 5.0 V and 18.2 uA at 5.5 V, all at fs_cold. Each input device carries 80 uA against 70 uA on commit 005070f, where these were 1.81 uA, 7.53 uA and 16.0 uA. This current leaves through vss, which must carry it. It also gives the folding nodes a conductance, which is why the gain at a common mode of 1.5 V is near 79 dB against over 100 dB at 2.5 V (section Results). The next largest are MB2 (0.89 uA) and MB5, the sinks of the pb1 and pb2 branches, whose drains sit one PMOS gate voltage below vdd.
 
-The same bench was run once on the extracted layout at ss_hot. The extractor splits every finger into a device of its own, so each device carries part of the current, but the total substrate current agrees with the schematic's within 1% (1.156 uA, 3.954 uA and 10.48 uA at 4.5 V, 5.0 V and 5.5 V, against 1.167 uA, 3.984 uA and 10.55 uA). The largest VDS, VGS, VGD and VDB agree. The largest VBS is the full supply on the extracted layout, because the extractor named the source of the power-down inverter's NMOS on its pdb side, where the schematic has its drain. It is the same junction as that device's VDB.
+The same bench was run once on the extracted layout at ss_hot. The extractor splits every finger into a device of its own, so each device carries part of the current, but the total substrate current agrees with the schematic's within 1% (1.316 uA, 4.489 uA and 11.88 uA at 4.5 V, 5.0 V and 5.5 V, against 1.329 uA, 4.526 uA and 11.97 uA). The largest VDS, VGS, VGD and VDB agree. The largest VBS is the full supply on the extracted layout, because the extractor named the source of the power-down inverter's NMOS on its pdb side, where the schematic has its drain. It is the same junction as that device's VDB.
 
 Each figure is checked against a second reading in tests/crossings.test. On a test cell with fcamp's ports, the terminal voltages equal the hand figures, and the substrate current of an NMOS equals the current in a 0 V source in its bulk lead within 1% (14.97 uA against 14.97 uA).
 
@@ -148,7 +167,7 @@ The ac bench is run at loads from 1 pF to 10 pF at every corner of the study, at
 
 .. include:: crossings/fcamp_load.rst
 
-The least load for 60 degrees is 4.51 pF to 5.24 pF, and fcamp needs at least 5.3 pF at every corner. The design review gave 71 degrees at 5 pF, 51 degrees at 2 pF and 31 degrees at 1 pF at ff_cold for the first signed-off fcamp. With the 14-unit tail and wire resistance, ff_cold gives 59.1, 32.3 and 12.5 degrees at those loads. A second run at the line's load at ff_cold, ``signoff sim study/crossings.toml ac --corner ff_cold --samples 0 --at cload=5.20e-12 --at temp=-40 --at vcm=2.5``, gives 60.09 degrees. fcamp5p is sized for its own 5 pF load (signoff/pending).
+The least load for 60 degrees is 4.71 pF to 5.43 pF, and fcamp needs at least 5.5 pF at every corner. The design review gave 71 degrees at 5 pF, 51 degrees at 2 pF and 31 degrees at 1 pF at ff_cold for the first signed-off fcamp. With wire resistance, ff_cold gives 58.2, 31.4 and 11.9 degrees at those loads with 16 tail units, and gave 59.1, 32.3 and 12.5 degrees with 14 on commit 005070f, where the least load was 4.51 pF to 5.24 pF. A second run at the line's load at ss_cold, ``signoff sim study/crossings.toml ac --corner ss_cold --samples 0 --at cload=5.43e-12 --at temp=-40 --at vcm=2.5`` on commit dcfefe3, gives 60.15 degrees. fcamp5p is sized for its own 5 pF load (signoff/pending).
 
 CI time
 -------
@@ -173,7 +192,7 @@ The other three designs were not built, so their time was an estimate from these
 Not run
 -------
 
-- Mismatch. The crossings are nominal runs. Mismatch runs at tt, ss_hot and fs_cold in sign-off.
+- Mismatch at crossings other than the three of section Mismatch at the crossings, and the swing, supply and wake benches over mismatch at any crossing. Sign-off runs mismatch at tt, ss_hot and fs_cold with 5.0 V.
 - The offset bench, which is a stretch row.
 - The swing bench at input common modes other than 2.5 V.
 - The operating area during transients. Only operating points are taken, so the voltages of a slewing or waking amplifier are not covered.

@@ -1,7 +1,7 @@
 Design review of fcamp
 ======================
 
-The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), those of the review of the fcsize sizing (R18 and R19), and the sign-off cost found in the review of the crossing study (R22). R20 and R21 of that review are not taken up yet. Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), those of the review of the fcsize sizing (R18 and R19), and the mismatch at the crossings and the sign-off cost found in the review of the crossing study (R20 and R22). R21 of that review is not taken up yet. Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
    * - R9
      - medium
      - A build that re-runs fcsize into the committed schematic overwrites the planted fault, and the fault escapes above about 13.2 MHz of GB at ss_hot.
-     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.54 MHz and 8.16 MHz on the square law). Extracted, GB at ss_hot is 12.03 MHz and the fault gives 9.25 MHz (commit 37a442b).
+     - The build netlists and lays out the committed schematic, and runs fcsize into build/sizing/fcamp.sch for the rebuilt check. fcsize prints GB at ss_hot for W and W/2 (11.92 MHz and 8.43 MHz on the square law at commit dcfefe3). Extracted, GB at ss_hot was 12.03 MHz and the fault gave 9.25 MHz (commit 37a442b). With 16 tail units and a GB target of 15.5 MHz they are 12.79 MHz and 9.62 MHz (commit dcfefe3).
      - the half_input_pair_w fault entry and the rebuilt entry of signoff/fcamp.toml
    * - R10
      - medium
@@ -100,12 +100,12 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
    * - R15
      - medium
      - At a 1.5 V common mode M1 and M2 see a VDS of about 4.25 V (tail at 0.51 V, folding node at 4.76 V, ss_hot) and each sinks about 1.5 uA into the substrate, against 0.19 uA at 2.5 V. No bench showed it, because the folding node is a low impedance.
-     - The crossing study reports the largest VDS, VGS, VGD, VDB and VBS of every transistor against the kit's ratings and the substrate current of every NMOS, at every corner and supply of the study, over the input common-mode range and the output swing and in power-down. Every device stays within the ratings. The input pair sinks the most substrate current, up to 7.53 uA each at 5.5 V (fs_cold, common mode 1.5 V), and all NMOS together up to 16.0 uA.
+     - The crossing study reports the largest VDS, VGS, VGD, VDB and VBS of every transistor against the kit's ratings and the substrate current of every NMOS, at every corner and supply of the study, over the input common-mode range and the output swing and in power-down. Every device stays within the ratings. The input pair sinks the most substrate current, up to 8.6 uA each at 5.5 V (fs_cold, common mode 1.5 V), and all NMOS together up to 18.2 uA (commit dcfefe3).
      - section Operating area of doc/crossings.rst (``study/oparea.tcl``, ``make crossings``)
    * - R16
      - low
      - The phase margin rests on the 10 pF load. An earlier review gave 71 degrees at 5 pF, 51 degrees at 2 pF and 31 degrees at 1 pF at ff_cold.
-     - The crossing study gives the phase margin against load at every corner and the least load for 60 degrees, 4.51 pF to 5.24 pF, so fcamp needs at least 5.3 pF. A second run at the least load found for ff_cold gives 60.09 degrees. fcamp5p is to be checked at its own load.
+     - The crossing study gives the phase margin against load at every corner and the least load for 60 degrees. With 16 tail units (commit dcfefe3) it is 4.71 pF to 5.43 pF, so fcamp needs at least 5.5 pF, and a second run at the least load found for ss_cold gives 60.15 degrees. fcamp5p is to be checked at its own load.
      - section Load of doc/crossings.rst (``study/load.tcl``, ``make crossings``)
    * - R17
      - low
@@ -122,6 +122,11 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - The falling slew kept 4.6% at three sigma at tt, and no sample failed, so a row that every sample must hold would not show a further loss of margin.
      - Rows on the mean less three sigma at tt, ss_hot and fs_cold, at least 11 V/us and 11 MHz, 10% over the limits.
      - own rows cross_slew_rise_3sigma, cross_slew_fall_3sigma and cross_gbw_3sigma of signoff/fcamp.toml
+   * - R20
+     - medium
+     - The crossing study ran without mismatch, and the 3sigma rows run only at 5.0 V and a common mode of 2.5 V. At ss_hot with 4.5 V and a common mode of 1.5 V, 100 samples put GB's mean less three sigma at 10.89 MHz, under the 11 MHz of cross_gbw_3sigma, while every sample met 10 MHz.
+     - ``make crossings`` runs ac and slew over 100 samples on seed 2601 at ss_hot (4.5 V, 1.5 V), fs_cold (4.5 V) and ss_cold (4.5 V, 3.5 V), judged by ``study/mismatch.tcl``. On commit 3956c3d GB at ss_hot (10.90 MHz) and the falling slew at fs_cold (10.99 V/us) fell under their 3-sigma bars. fcsize's targets were raised to 16 tail units and a GB of 15.5 MHz (commit dcfefe3), and the same runs then keep 11.65 MHz and 12.18 V/us, GB and both slews at least 5.9% over their bars. No own row was added at 4.5 V, for the cost given in doc/crossings.rst.
+     - section Mismatch at the crossings of doc/crossings.rst and section Targets at the 4.5 V crossings of doc/fcamp_sizing.rst
    * - R22
      - medium
      - The sign-off of fcamp alone cost about 10,700 s of simulation (swing 43%, ac 26%, slew 20%, wake 8%), 1130 s to 1530 s of CI on eight cores, and fcamp5p and fcamp_ls repeat the amplifier's benches, so four designs did not fit the 60 minutes of CI.

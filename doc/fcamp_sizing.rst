@@ -3,7 +3,7 @@ Sizing of fcamp
 
 Every size of fcamp comes from ``specs/fcamp.spec`` through fcsize in its sky130 mode (doc/fcsize.rst). fcsize runs the nine steps of the reference (Design Approach for the Folded-Cascode Op Amp) on square-law constants extracted from the kit's models, sizes the bias network, the protection cascodes and the power-down switches from the same currents, and writes W, L and nf into the schematic. ``make sizing`` draws the schematic into ``build/sizing/fcamp.sch`` and sizes it there, and the [[rebuilt]] entry of ``signoff/fcamp.toml`` holds the committed ``design/fcamp/fcamp.sch`` equal to it. The netlist and the layout are built from the committed schematic, so a fault planted in it reaches both. fcsize's report is written to ``build/sizing/fcamp.txt``.
 
-Each figure names its commit. The steps, the device sizes and the hand figures are from commit a801b6d, which made the tail 14 units at L = 2 um (section Tail current over mismatch). The section Input offset is from commit 37a442b. The section Gain against output level is from commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes. The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize.
+Each figure names its commit. The steps, the device sizes and the hand figures are from commit dcfefe3, which made the tail 16 units and the GB target 15.5 MHz (section Targets at the 4.5 V crossings). The section Tail current over mismatch is from commit a801b6d, which made the tail 14 units at L = 2 um. The section Input offset is from commit 37a442b. The section Gain against output level is from commit 78050f7, which lengthened M4 and M5 and moved the gates of the protection cascodes. The sections Moving from the first sizing and Schematic runs at every corner are from commit 67578c4, the first sizing by fcsize.
 
 Schematic
 ---------
@@ -43,18 +43,18 @@ Steps
 =====  =====================================  =================================================================
 step   relation and target                    result
 =====  =====================================  =================================================================
-1      I3 = SR CL, SR target 14 V/us          I3 = 140 uA, 14 units of ibias
-2      I4 = I5 = 1.23 I3                      I4 = 172 uA, 102 uA in each cascode branch
-3      VSD(sat) of 0.13 V at I4               S4 to S7 = 575
-4      VDS(sat) of 0.11 V at I4               S8 to S11 = 345
-5      GB target 15 MHz at tt                 gm1 = 942 uS, S1 = 77.0
-6      Vin(min) = 1.5 V at ss and -40 C       VT1 = 1.008 V at the tail's VSB of 0.372 V, S3 = 127 with 0.24 V of margin
-7      Vin(max) = 3.5 V                       S4 of at least 1.9, so step 3 sets S4
-8      gain at an output of 2.5 V             R up 999 Mohm, R down 1,709 Mohm, Avd = 406,600 V/V (112.2 dB)
-9      supply current                         0.404 mA, 2.02 mW, reference branches and ibias included
+1      I3 = SR CL, SR target 16 V/us          I3 = 160 uA, 16 units of ibias
+2      I4 = I5 = 1.23 I3                      I4 = 197 uA, 117 uA in each cascode branch
+3      VSD(sat) of 0.13 V at I4               S4 to S7 = 657
+4      VDS(sat) of 0.11 V at I4               S8 to S11 = 395
+5      GB target 15.5 MHz at tt               gm1 = 974 uS, S1 = 71.9
+6      Vin(min) = 1.5 V at ss and -40 C       VT1 = 1.005 V at the tail's VSB of 0.363 V, S3 = 168 with 0.24 V of margin
+7      Vin(max) = 3.5 V                       S4 of at least 2.2, so step 3 sets S4
+8      gain at an output of 2.5 V             R up 873 Mohm, R down 1,495 Mohm, Avd = 367,300 V/V (111.3 dB)
+9      supply current                         0.454 mA, 2.27 mW, reference branches and ibias included
 =====  =====================================  =================================================================
 
-The saturation voltages of steps 3 and 4 are below the reference's half-headroom split because the 0.5 V at each rail must hold at ss and 125 C. fcsize sizes M6 to M11 for the whole of I4, which they carry while slewing, as the reference does. The first sizing had sized them at I6 and had made M6 and M7 half as wide and M8 to M11 less than half. The GB target of 15 MHz puts GB at ss_hot near the middle of the plan's window of 11 MHz to 13 MHz. fcsize prints 11.54 MHz for the pair as sized and 8.16 MHz with half its W.
+The saturation voltages of steps 3 and 4 are below the reference's half-headroom split because the 0.5 V at each rail must hold at ss and 125 C. fcsize sizes M6 to M11 for the whole of I4, which they carry while slewing, as the reference does. The first sizing had sized them at I6 and had made M6 and M7 half as wide and M8 to M11 less than half. The GB target of 15.5 MHz and the 16 tail units keep GB and the falling slew 10% over their limits at three sigma of mismatch with a 4.5 V supply (section Targets at the 4.5 V crossings), and GB at ss_hot stays inside the plan's window of 11 MHz to 13 MHz. fcsize prints 11.92 MHz for the pair as sized and 8.43 MHz with half its W.
 
 Device sizes
 ------------
@@ -64,15 +64,15 @@ Every length is 1 um unless given. The table is fcsize's report.
 ===========  ======  ==============  ==========  ==================================================================
 device       type    W (um)          nf          basis
 ===========  ======  ==============  ==========  ==================================================================
-M1, M2       nfet    76.96           4           step 5
-M3           nfet    253.4, L 2      14          step 6, 14 units of MB1
-M4, M5       pfet    1149.08, L 2    46          step 3, at L = 2 um for the gain near the upper rail
-M6, M7       pfet    574.56          24          step 3
-M8 to M11    nfet    345.24          14          step 4
-M6P, M7P     pfet    218.2           10          triode drop of 12 mV at an output of 4.74 V, pb3 at 2.6 V
-M8P, M9P     nfet    43.88           2           triode drop of 12 mV at an output of 0.22 V, nb3 at 3.4 V
-MB1          nfet    18.10, L 2      1           the ibias diode, one tail unit, at the centre of M3
-MB2, MB5     nfet    36.20, 18.10,   2, 1        sinks of the pb1 and pb2 branches
+M1, M2       nfet    71.88           4           step 5
+M3           nfet    335.84, L 2     16          step 6, 16 units of MB1
+M4, M5       pfet    1313.28, L 2    54          step 3, at L = 2 um for the gain near the upper rail
+M6, M7       pfet    656.60          28          step 3
+M8 to M11    nfet    394.56          16          step 4
+M6P, M7P     pfet    249.30          10          triode drop of 12 mV at an output of 4.74 V, pb3 at 2.6 V
+M8P, M9P     nfet    50.16           4           triode drop of 12 mV at an output of 0.22 V, nb3 at 3.4 V
+MB1          nfet    20.99, L 2      1           the ibias diode, one tail unit, at the centre of M3
+MB2, MB5     nfet    41.98, 20.99,   2, 1        sinks of the pb1 and pb2 branches
                      L 2
 MB3, MB4     pfet    133.44 L 2,     6, 5        M4 and M6 at 20 uA, the cascoded pb1 reference
                      112.45
@@ -85,7 +85,7 @@ MB11         nfet    3.04            1           M10 at 10 uA, 11.1 times narrow
 MB12, MB13   pfet    33.36 L 2,      2, 2        M4 and M6 at 5 uA, source of the nb3 stack
                      28.10
 MB14, MB15   nfet    3.61, L 16      1           two diodes for nb3 = 3.40 V
-MB16         nfet    18.10, L 4      1           one unit of MB1 at twice its length, the 5 uA sink for pb3
+MB16         nfet    20.99, L 4      1           one unit of MB1 at twice its length, the 5 uA sink for pb3
 MB17, MB18   pfet    63.69, L 2      3           two diodes for pb3 = 2.60 V
 MPD1         pfet    2.32, L 0.5     1           pd inverter, KP'n / KP'p times MPD2
 MPD2 to 9    both    1, L 0.5        1           pd inverter, series switch MPD3 and the clamps
@@ -99,20 +99,22 @@ Hand figures against simulation
 ==================  =====================  =====================  ================
 figure              hand                   simulated              ratio or error
 ==================  =====================  =====================  ================
-gm1                 942.5 uS               1,043 uS               1.107
-GB                  15.00 MHz              16.06 MHz              1.070
-gain                406,600 V/V            489,100 V/V            1.203
-slew rate, rising   14.00 V/us             14.04 V/us             1.003
-slew rate, falling  14.00 V/us             12.44 V/us             0.889
-supply current      404.4 uA               416.2 uA               1.029
-nb1, pb1, pb2       0.912, 3.908, 3.639 V  0.923, 3.875, 3.653 V  within 33 mV
+gm1                 973.8 uS               1,114 uS               1.144
+GB                  15.50 MHz              17.07 MHz              1.102
+gain                367,300 V/V            442,500 V/V            1.205
+slew rate, rising   16.00 V/us             17.06 V/us             1.066
+slew rate, falling  16.00 V/us             13.68 V/us             0.855
+supply current      453.6 uA               467.4 uA               1.030
+nb1, pb1, pb2       0.901, 3.908, 3.639 V  0.911, 3.875, 3.653 V  within 33 mV
 fr, sr              4.770, 0.210 V         4.795, 0.179 V         within 31 mV
-nb2, mg, tail       1.118, 0.833, 1.229 V  1.077, 0.837, 1.236 V  within 41 mV
-nb3, pb3            3.400, 2.600 V         3.450, 2.564 V         +50 mV, -36 mV
-mr, cr              1.890, 3.999 V         1.945, 3.980 V         +55 mV, -19 mV
+nb2, mg, tail       1.118, 0.833, 1.216 V  1.077, 0.838, 1.225 V  within 41 mV
+nb3, pb3            3.400, 2.600 V         3.451, 2.564 V         +51 mV, -36 mV
+mr, cr              1.890, 3.999 V         1.944, 3.980 V         +54 mV, -19 mV
 ==================  =====================  =====================  ================
 
-The table is from commit a801b6d. Every pair is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The loosest node is mr, which follows nb3. The nb3 diodes run at about 0.7 V of overdrive, far above the fit window, where the square law overstates the current. They are 16 um long, so that their width of 3.6 um stays clear of the narrow-width shift of VT. At 4 um and 0.9 um wide the same stack settled 0.16 V high. On commit 78050f7, with MB2 at L = 1 um, the pb1 mirror gave M4 176.6 uA against 159.9 uA designed (10% more), and nb3 sat 0.107 V above its target. With the tail unit at L = 2 um, MB2 has that length too, and M4 carries 177.4 uA against 172.2 uA (3% more, the nominal tt run of section Tail current over mismatch), and nb3 sits 50 mV above its target. No run separates the length of MB2 from the other changes of that commit. The falling slew is 11% under I3 / CL, against 5% on commit 78050f7, so the 10 uA added to the tail shows more in the rising slew than in the falling one. ``tests/fcsize_verify.test`` runs the same comparison in CI.
+The table is from commit dcfefe3. Every pair but the falling slew is within its tolerance (15%, 40% for the gain, 0.15 V for a node). The falling slew is 0.855 of I3 / CL, outside the 15%, so ``fcsize verify`` exits with a miss and the test verify-fcamp is listed in ``tests/misses``. The hand figure leaves out the dip of nb1 on the falling edge (section Design checks). That dip is gm3 times the gate-to-drain capacitance of M3 times the slew, over the gm of MB1, and gm3 and the capacitance both grow with the tail units, so the dip grows as their square. On commit a801b6d, with 14 units, the falling slew was 12.44 V/us against 14.00 V/us (0.889). A slew of I3 / (CL + N Cgd3), with N tail units, fits the 14-unit run with Cgd3 = 89 fF. Scaled with the width of M3 to 118 fF, it gives 13.46 V/us at 16 units, within 2% of the simulation. fcsize does not compute it.
+
+The loosest node is mr, which follows nb3. The nb3 diodes run at about 0.7 V of overdrive, far above the fit window, where the square law overstates the current. They are 16 um long, so that their width of 3.6 um stays clear of the narrow-width shift of VT. At 4 um and 0.9 um wide the same stack settled 0.16 V high. On commit 78050f7, with MB2 at L = 1 um, the pb1 mirror gave M4 176.6 uA against 159.9 uA designed (10% more), and nb3 sat 0.107 V above its target. With the tail unit at L = 2 um, MB2 has that length too, and on commit a801b6d M4 carried 177.4 uA against 172.2 uA (3% more), and nb3 sat 50 mV above its target. No run separates the length of MB2 from the other changes of that commit. ``tests/fcsize_verify.test`` runs the same comparison in CI.
 
 Gain against output level
 -------------------------
@@ -256,6 +258,27 @@ cross_slew_fall_3sigma     11.15 V/us, fs_cold
 =========================  =======================================
 
 The falling slew at fs_cold keeps the least room, 1.4% over the 11 V/us of its 3sigma row. Sample 10 is the lowest of GB and of both slews at tt, ss_hot and fs_cold, and sample 17 the next. Sample 10 also draws the least supply current at tt, which points at the bias again. The 300-sample study above puts 62% of the variance of the falling slew on the tail current after the mend (r = 0.790).
+
+Targets at the 4.5 V crossings
+------------------------------
+
+The crossing study runs ac and slew over 100 mismatch samples at the crossings where the nominal runs left the least room (doc/crossings.rst, Mismatch at the crossings). On commit 3956c3d, which still had 14 tail units and a GB target of 15 MHz, two figures fell under the 3-sigma bars of the own rows. GB at ss_hot with a 4.5 V supply and a 1.5 V common mode had a mean of 11.21 MHz and a sigma of 0.104 MHz, so the mean less three sigma was 10.90 MHz against 11 MHz. The falling slew at fs_cold with 4.5 V had a mean of 11.88 V/us and a sigma of 0.296 V/us, so the mean less three sigma was 10.99 V/us against 11 V/us. Every sample met the limits of 10 MHz and 10 V/us.
+
+Four sets of targets were tried, each resized by ``make sizing``, copied into ``design/fcamp/fcamp.sch``, built, and run with ``signoff sim study/crossings.toml`` on the extracted layout at the crossing, on the study's seed 2601:
+
+========  ==========  ==========  ===========================  ===============================
+attempt   gb_target   tail units  GB, ss_hot, 4.5 V, 1.5 V     falling slew, fs_cold, 4.5 V
+========  ==========  ==========  ===========================  ===============================
+before    15 MHz      14          11.21, 0.104, 10.90 (100)    11.88, 0.296, 10.99 (100)
+1         15.5 MHz    14          11.43, 0.127, 11.05 (30)     not run
+2         16 MHz      14          11.64, 0.107, 11.32 (100)    not run
+3         16 MHz      16          12.17, 0.130, 11.79 (15)     12.99, 0.322, 12.02 (100)
+4         15.5 MHz    16          11.94, 0.098, 11.65 (100)    taken from attempt 3
+========  ==========  ==========  ===========================  ===============================
+
+Each cell gives the mean, the sigma and the mean less three sigma, with the sample count in brackets. The GB target alone moves GB but not the falling slew, which only the tail current can raise. More tail units raise both slews and also GB at the crossing, because the tail of the wider pair keeps more current at a 1.5 V common mode. Attempt 3 was stopped after 15 samples of ac in favour of attempt 4. Its GB at the crossing was already 0.23 MHz above attempt 4's, and more GB at ss_hot brings the planted fault half_input_pair_w (half the W of the input pair) nearer to the 10 MHz that must catch it. Attempt 4 is taken. Its GB at ss_hot is 12.79 MHz at 5.0 V and a common mode of 2.5 V, and the fault gives 9.62 MHz there (``signoff sim signoff/fcamp.toml ac --corner ss_hot --samples 0`` on a copy with the fault applied). The falling slew does not depend on the GB target, so attempt 3's slew run stands for attempt 4.
+
+The 16 units cost 14% more tail current. fcsize gives 0.454 mA of supply current against 0.404 mA, and the schematic draws 467.4 uA at tt against 416.2 uA. The gain at an output of 2.5 V falls by 0.9 dB by hand, because the cascodes carry more current. MB1 is 20.99/2 and so has 42 um2, and the pattern of M3 stays symmetric, with eight units on either side of MB1.
 
 Input offset
 ------------
@@ -499,3 +522,27 @@ area                        30,530 um2                  31,782 um2
 ==========================  ==========================  ==========================  ==========
 
 slew_fall_mc gained 2.5% for 7.7% more tail current, for the reason given under Design checks. Wake-up is 0.19 us slower. The gates on nb1 (M3, MB1, MB2, MB5 and MB16) now have 4.4 times their former area, which would explain it, though no run separates the cause. The planted fault half_input_pair_w was caught by spec:gbw at 9.25 MHz at ss_hot. Three stretch rows are missed and listed in ``signoff/pending``, each under its own row.
+
+``signoff run signoff/fcamp.toml -j 4`` on commit dcfefe3, with 16 tail units and a GB target of 15.5 MHz (section Targets at the 4.5 V crossings), ended in SIGNOFF PASS with faults 11 of 11, while the crossing study shared the machine. The rows that moved, worst corner or sample, against .ci/run on commit b6e7e33, which has the layout and benches of commit a826b55 and wire resistance:
+
+==========================  ==========================  ==========================  ==========
+row                         commit b6e7e33              commit dcfefe3              limit
+==========================  ==========================  ==========================  ==========
+gbw                         12.00 MHz, ss_hot           12.79 MHz, ss_hot           10
+gbw_cm_ends                 11.38 MHz, ss_hot 1.5 V     12.11 MHz, ss_hot 1.5 V     10
+pm                          73.39 degrees, ff_cold      72.75 degrees, ff_cold      60
+slew_rise                   14.11 V/us, fs_cold         17.55 V/us, fs_cold         10
+slew_fall                   11.93 V/us, fs_cold         13.01 V/us, ff_cold         10
+supply_current              0.419 mA, ss_hot            0.471 mA, ss_hot            at most 1
+supply_current_mc           0.438 mA, sample 15         0.491 mA, sample 9          at most 1
+wakeup                      0.845 us, sf_hot            0.935 us, sf_hot            at most 5
+cross_gain_out              70.77 dB, ff_cold, 5.5 V    70.25 dB, ff_cold, 5.5 V    66
+cross_gbw_3sigma            11.66 MHz, ss_hot           12.48 MHz, ss_hot           11
+cross_slew_rise_3sigma      12.85 V/us, fs_cold         16.27 V/us, fs_cold         11
+cross_slew_fall_3sigma      11.14 V/us, fs_cold         12.21 V/us, fs_cold         11
+gain_swing_high (stretch)   57.38 dB, ss_hot            56.92 dB, ss_hot            66
+offset_sigma (stretch)      2.15 mV, 30 samples         2.29 mV, 30 samples         at most 1
+area                        31,782 um2                  34,246 um2
+==========================  ==========================  ==========================  ==========
+
+The gain at 2.5 V (104.1 dB at ss_hot), the swing ends (0.359 V and 4.618 V at ss_hot) and gain_swing_low (58.31 dB) moved by 0.5 dB, 5 mV and 0.03 dB or less. The falling slew at three sigma keeps 11% over its bar at fs_cold, against 1.3% before. The planted fault half_input_pair_w was caught by spec:gbw at 9.62 MHz at ss_hot. The two offset sigmas are from different samples of 30 each, where a sigma has a relative standard error of about 13%, so the sizes show no change in offset.

@@ -62,7 +62,7 @@ key                    replaces      must be
 ``vin_min_target``     ``vin_min``   at most the limit
 =====================  ============  ===================
 
-``specs/fcamp.spec`` holds the limits of fcamp and its targets (13 V/us of slew, 15 MHz of GB, and saturation voltages of 0.13 V for M4 to M7 and 0.11 V for M8 to M11), and the keys of the sky130 mode.
+``specs/fcamp.spec`` holds the limits of fcamp and its targets (16 V/us of slew, 15.5 MHz of GB, and saturation voltages of 0.13 V for M4 to M7 and 0.11 V for M8 to M11), and the keys of the sky130 mode.
 
 Process constants
 -----------------

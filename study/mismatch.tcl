@@ -28,6 +28,10 @@ proc mismatch::bars {config benches} {
         if {[lindex [split $figure .] 0] ni $benches} {
             continue
         }
+        # swing_high is judged against vdd - 0.5 V, which a sample's place does not always give
+        if {[dict get $spec name] in {swing_high swing_high_mc}} {
+            error "the limit of [dict get $spec name] follows vdd, which this script does not take"
+        }
         set limit [crossings::limit $spec 0]
         set key [expr {[dict exists $spec statistic] ? [dict get $spec statistic] : "each"}]
         if {$key ni {each 3sigma}} {

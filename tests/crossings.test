@@ -375,14 +375,15 @@ test mismatch-statistics {mean, sigma over n - 1, least and largest} -body {
     list $mean [format %.5f $sigma] $low $high [catch {mismatch::statistics {4}}]
 } -result {2.5 1.29099 1 4 1}
 
-test mismatch-bad-input {a garbled value, an unparsed line, a missing figure, a missing sample, rows that disagree, the schematic, too few samples, no samples and a missing file each fail} -body {
+test mismatch-bad-input {a garbled value, an unparsed line, a missing figure, a missing sample, rows that disagree, the schematic, too few samples, no samples, a missing file and a limit that follows vdd each fail} -body {
     set result {}
     foreach case {garbled unparsed no_pm one_short disagree schematic nominal none} {
         lappend result [lindex [mismatch $cases/mismatch/$case] 0]
     }
     lappend result [lindex [mismatch -samples 4 $cases/mismatch/met] 0] \
         [lindex [mismatch -samples x $cases/mismatch/met] 0] \
-        [lindex [script mismatch.tcl $cases/mismatch/config.toml $cases/mismatch/met] 0]
-} -result {1 1 1 1 1 1 1 1 1 1 1}
+        [lindex [script mismatch.tcl $cases/mismatch/config.toml $cases/mismatch/met] 0] \
+        [lindex [script mismatch.tcl $cases/mismatch/config.toml -benches "ac swing" $cases/mismatch/met] 0]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -1,5 +1,6 @@
 # the configuration of the mismatch tests: gbw with two rows for each sample, the tighter first,
-# and a 3sigma row, pm with two rows for each sample, the looser first, and supply bounded from above
+# and a 3sigma row, pm with two rows for each sample, the looser first, supply bounded from above,
+# and the high end of the swing, whose limit follows vdd
 [[corner]]
 name = "hot"
 process = "ss"
@@ -63,3 +64,10 @@ max = 1.1
 unit = "mA"
 samples = 3
 statistic = "3sigma"
+
+[[spec]]
+name = "swing_high_mc"
+figure = "swing.vout_high_v"
+min = 4.5
+unit = "V"
+samples = 3

@@ -17,7 +17,7 @@ The crossing study runs outside CI, and takes more than an hour on eight cores:
 make -j8 crossings
 ```
 
-It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load and the operating area of every transistor, and writes the tables that doc/crossings.rst includes.
+It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load, the operating area of every transistor, and the ac and slew benches over 100 mismatch samples at the narrowest crossings, and writes the tables that doc/crossings.rst includes.
 
 fcsize is run on its own:
 

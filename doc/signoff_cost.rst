@@ -112,6 +112,6 @@ CI time for four designs
 
 fcamp's sign-off now takes about 860 s of CI on eight cores. fcamp5p's locked rows are fcamp's, and with own rows like fcamp's its sign-off should take about as long, 860 s. fcamp_ls has no mismatch and no swing row, 20 runs of ac, slew, supply and wake, in which the wake runs of about 60 s to 80 s are the longest, so its spec check should take about 100 s, and with extraction, DRC, LVS and its two faults about 250 s. lshv's cell is small and its benches are not written, so 200 s is assumed. With about 140 s of build and tests, the four designs come to about 2,300 s, or 38 minutes of the 60. These are estimates from fcamp's runs, not runs of the other designs.
 
-The mend of the crossing study (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings) gave fcamp 16 tail units and wider devices, so its extracted netlist grew from 11,522 to 12,962 wire resistors and has more fingers. ``.ci/run`` on a clean clone of commit 24eb4d9 with an empty HOME, on the same eight cores with nothing else running, ended in SIGNOFF PASS with spec 30 of 30 and faults 11 of 11. CI took 1217 s: about 30 s of build, 102 s of tests and 1,085 s of ``signoff run`` (spec 994 s, faults 90 s). The spec check's runs came to 7,563 s (swing 3,514 s, slew 1,828 s, ac 1,131 s, supply 445 s, wake 426 s, offset 219 s), 29% more than on commit 1489746. With fcamp5p taken to cost as much as fcamp, the four designs come to about 2,850 s, or 48 minutes of the 60.
+The mend of the crossing study (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings) gave fcamp 16 tail units and wider devices, so its extracted netlist grew from 11,522 to 12,962 wire resistors and has more fingers. ``.ci/run`` on a clean clone of commit 24eb4d9 with an empty HOME, on the same eight cores with nothing else running, ended in SIGNOFF PASS with spec 30 of 30 and faults 11 of 11. CI took 1217 s: about 30 s of build, 102 s of tests and 1,085 s of ``signoff run`` (spec 994 s, faults 90 s). The spec check's runs came to 7,563 s (swing 3,514 s, slew 1,828 s, ac 1,131 s, supply 445 s, wake 426 s, offset 219 s), 28% more than on commit 1489746. With fcamp5p taken to cost as much as fcamp, the four designs come to about 2,850 s, or 48 minutes of the 60.
 
 On a machine with two cores the runs share less memory bandwidth and each is faster, but a quarter as many run at once. Taking the run times of the tt runs alone in section Where the time goes for every run, fcamp's spec check would take about 2,300 s on two cores, which with the rest of its sign-off and the tests fits 60 minutes. Four designs would not fit 60 minutes on two cores.

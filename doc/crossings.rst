@@ -3,7 +3,7 @@ Crossing study of fcamp
 
 fcamp is signed off at the five corners of ``signoff/fcamp.limits.toml``. All five are at 5.0 V, and each ties one MOS corner to one temperature and one R and C corner. The specification allows MOS corners from ss to ff, R and C corners from low to high independently of the MOS corner, temperatures from -40 C to 125 C and supplies from 4.5 V to 5.5 V. The crossing study runs fcamp's binding benches (ac, slew, swing, supply and wake) at the combinations that the limits file leaves out, on the layout extracted with wire resistance. It also gives the operating area of every transistor against the kit's ratings and the phase margin against load.
 
-``make -j8 crossings`` runs the study. Each run is a ``signoff sim`` of ``study/crossings.toml``, which includes ``signoff/fcamp.toml`` and adds four corners of its own. Every run has its own folder under ``build/crossings/`` and runs one ngspice at a time, and make spreads the runs over the cores. The study is not part of ``make test``. The tables below are from ``make -j4 crossings`` on commit dcfefe3, which has 16 tail units and a GB target of 15.5 MHz (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings), while a sign-off run shared the machine for its first 36 minutes. It took 90 minutes. The figures quoted from earlier runs name their commits. The first study, on commits dbdc182 to 005070f with 14 tail units, found no miss without mismatch, and its mismatch runs on commit 3956c3d found the two misses that the new targets mend (section Mismatch at the crossings).
+``make -j8 crossings`` runs the study. Each run is a ``signoff sim`` of ``study/crossings.toml``, which includes ``signoff/fcamp.toml`` and adds four corners of its own. Every run has its own folder under ``build/crossings/`` and runs one ngspice at a time, and make spreads the runs over the cores. The study is not part of ``make test``. The tables below are from ``make -j4 crossings`` on commit dcfefe3, which has 16 tail units and a GB target of 15.5 MHz (doc/fcamp_sizing.rst, section Targets at the 4.5 V crossings), while a sign-off run shared the machine for its first 36 minutes and two 100-sample runs on a second seed for about 20 minutes. It took 90 minutes. The figures quoted from earlier runs name their commits. The first study, on commits dbdc182 to 005070f with 14 tail units, found no miss without mismatch, and its mismatch runs on commit 3956c3d found the two misses that the new targets mend (section Mismatch at the crossings).
 
 Wire resistance
 ---------------

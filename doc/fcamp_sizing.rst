@@ -276,7 +276,7 @@ before    15 MHz      14          11.21, 0.104, 10.90 (100)    11.88, 0.296, 10.
 4         15.5 MHz    16          11.94, 0.098, 11.65 (100)    taken from attempt 3
 ========  ==========  ==========  ===========================  ===============================
 
-Each cell gives the mean, the sigma and the mean less three sigma, with the sample count in brackets. The GB target alone moves GB but not the falling slew, which only the tail current can raise. More tail units raise both slews and also GB at the crossing, because the tail of the wider pair keeps more current at a 1.5 V common mode. Attempt 3 was stopped after 15 samples of ac in favour of attempt 4. Its GB at the crossing was already 0.23 MHz above attempt 4's, and more GB at ss_hot brings the planted fault half_input_pair_w (half the W of the input pair) nearer to the 10 MHz that must catch it. Attempt 4 is taken. Its GB at ss_hot is 12.79 MHz at 5.0 V and a common mode of 2.5 V, and the fault gives 9.62 MHz there (``signoff sim signoff/fcamp.toml ac --corner ss_hot --samples 0`` on a copy with the fault applied). The falling slew does not depend on the GB target, so attempt 3's slew run stands for attempt 4.
+Each cell gives the mean, the sigma and the mean less three sigma, with the sample count in brackets. The GB target alone moves GB. It leaves I3 as it is, because step 1 sets I3 from the slew target only, so the slew runs were left out of attempts 1 and 2, although their narrower M3 would shrink the dip of nb1 a little. More tail units raise both slews and also GB at the crossing, because the tail of the wider pair keeps more current at a 1.5 V common mode. Attempt 3 was stopped after 15 samples of ac in favour of attempt 4. Its GB at the crossing was already 0.23 MHz above attempt 4's, and more GB at ss_hot brings the planted fault half_input_pair_w (half the W of the input pair) nearer to the 10 MHz that must catch it. Attempt 4 is taken. Its GB at ss_hot is 12.79 MHz at 5.0 V and a common mode of 2.5 V, and the fault gives 9.62 MHz there (``signoff sim signoff/fcamp.toml ac --corner ss_hot --samples 0`` on a copy with the fault applied). Attempts 3 and 4 have the same tail, so attempt 3's slew run stands for attempt 4, and the crossing study on commit dcfefe3 gives 12.18 V/us at three sigma there (doc/crossings.rst).
 
 The 16 units cost 14% more tail current. fcsize gives 0.454 mA of supply current against 0.404 mA, and the schematic draws 467.4 uA at tt against 416.2 uA. The gain at an output of 2.5 V falls by 0.9 dB by hand, because the cascodes carry more current. MB1 is 20.99/2 and so has 42 um2, and the pattern of M3 stays symmetric, with eight units on either side of MB1.
 

@@ -147,20 +147,17 @@ proc mismatch::statistics {values} {
     return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
-# each figure at each place: a list of dicts with place, figure, unit, count, least, mean, sigma,
-# edge (the sample nearest its limit), band (mean less or plus three sigma), misses
+# each figure at each place: a list of dicts with place, figure, unit, count, mean, sigma, edge
+# (the sample nearest its limit), band (mean less or plus three sigma), sense, limit, statistic
+# and misses
 proc mismatch::judge {bars found least} {
     set judged {}
     dict for {place figures} $found {
         set benches {}
-        foreach figure [dict keys $figures] {
-            if {$figure ne "units"} {
-                lappend benches [lindex [split $figure .] 0]
-            }
-        }
         set drawn {}
         dict for {figure samples} $figures {
             if {$figure ne "units"} {
+                lappend benches [lindex [split $figure .] 0]
                 lappend drawn {*}[dict keys $samples]
             }
         }

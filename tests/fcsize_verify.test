@@ -59,9 +59,8 @@ proc within {value expected fraction} {
     return ok
 }
 
-# fcamp at tt: gm1, GB, gain above 90 dB, both slews and the supply current
-# fcamp's figures at tt: the committed schematic's, and those of the 14-unit fcamp that the
-# fixture was captured from
+# fcamp at tt: gm1, GB, gain above 90 dB, both slews and the supply current, near the committed
+# schematic's figures or those of the 14-unit fcamp that the fixture was captured from
 set fcamp_expected {gm1_near 1.1e-3 gb_near 17e6 sr_rise_near 17e6 sr_fall_near 13.7e6 idd_near 0.47e-3}
 set fixture_expected {gm1_near 1.0e-3 gb_near 15e6 sr_rise_near 13.2e6 sr_fall_near 13.2e6 idd_near 0.4e-3}
 

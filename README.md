@@ -44,6 +44,7 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | design/NAME/ | schematic, symbol and drawing script of each block |
 | benches/ | testbench schematics |
 | layout/ | Magic Tcl layout generators |
+| lef/ | the LEF abstract of each block, written by its layout generator |
 | study/ | study configurations and decks that run outside sign-off, and their analysis scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | sizing report, design review table and datasheets |

@@ -4,10 +4,10 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist benches layout process sizing test clean
+.PHONY: all netlist benches layout process sizing model test clean
 .DELETE_ON_ERROR:
 
-all: netlist benches layout process sizing
+all: netlist benches layout process sizing model
 
 netlist: $(DESIGNS:%=build/netlist/%.spice)
 
@@ -18,6 +18,8 @@ layout: $(DESIGNS:%=build/gds/%.gds)
 process: $(CORNERS:%=build/process/sky130_%.tcl)
 
 sizing: $(DESIGNS:%=build/sizing/%.sch)
+
+model: build/models/fcamp.osdi
 
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
@@ -47,6 +49,26 @@ build/sizing/%.sch: design/%/draw.tcl specs/%.spec $(wildcard fcsize/*.tcl) \
 	bin/fcsize size specs/$*.spec --process sky130 --schematic $@.part > build/sizing/$*.txt
 	mv $@.part $@
 
+build/models/%.osdi: models/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# fcamp's model through its benches at tt against a sign-off run of fcamp, by default the one that
+# make test has just made; the model's offset is set to that run's offset sigma and read back
+MODEL_REFERENCE ?= build/signoff/fcamp
+MODEL_BENCHES := ac slew swing supply wake offset
+
+build/models/fcamp.spice: models/fcamp_params.spice models/wrapper.tcl models/lib.tcl $(MODEL_REFERENCE)/spec/values.csv
+	@mkdir -p $(@D)
+	tclsh models/wrapper.tcl models/fcamp_params.spice $(MODEL_REFERENCE) > $@
+
+.PHONY: model-check
+model-check: build/models/fcamp.osdi build/models/fcamp.spice $(MODEL_BENCHES:%=build/benches/%.spice)
+	rm -rf build/models/run
+	signoff sim models/fcamp_model.toml $(MODEL_BENCHES) --corner tt --schematic --samples 0 -j 2 \
+	    --out build/models/run > build/models/run.txt 2>&1 || test $$? -eq 1 || { cat build/models/run.txt; exit 1; }
+	tclsh models/compare.tcl build/models/run $(MODEL_REFERENCE)
+
 .PHONY: xschem-home designs
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
@@ -57,6 +79,7 @@ designs:
 test: all
 	tests/run
 	@for d in $(DESIGNS); do signoff run signoff/$$d.toml || status=1; done; \
+	$(MAKE) model-check || status=1; \
 	echo "pending:"; cat signoff/pending; exit $${status:-0}
 
 clean:

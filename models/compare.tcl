@@ -4,6 +4,7 @@
 # folder of signoff/fcamp.toml; the model's offset must be set to the reference's offset sigma
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] .. study crossings.tcl]
 
 # figure, source in the reference, source in the model, tolerance (absolute in the figure's unit,
 # or relative in percent), unit, reason; a source is a row of values.csv at tt, the figure that a
@@ -72,21 +73,6 @@ proc number {value} {
     return [format %.5g $value]
 }
 
-# rst simple table, padded to the widest cell of each column
-proc table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach cells $rows {
-        set widths [lmap width $widths cell $cells {expr {max($width, [string length $cell])}}]
-    }
-    set border [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $border]
-    foreach cells [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap width $widths cell $cells {format %-*s $width $cell}] "  "]]
-    }
-    lappend lines $border
-    puts [join [linsert $lines 2 $border] \n]
-}
-
 proc main {argv} {
     global figures
     if {[llength $argv] != 2} {
@@ -128,7 +114,7 @@ proc main {argv} {
         lappend rows [list $name $unit [number $model] [number $reference] $shown $limit $status]
     }
 
-    table {figure unit model transistor difference tolerance status} $rows
+    puts [crossings::table {figure unit model transistor difference tolerance status} $rows]
     puts ""
     puts "worst: $worst at [format %.2f $worst_share] of its tolerance"
     puts "compared [llength $rows] figures, $outside outside their tolerance"

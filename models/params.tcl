@@ -201,7 +201,7 @@ proc main {argv} {
         ".subckt fcamp vdd vss inp inn out ibias pd vos=[format %.6g $vos]" \
         ".model fcamp_va fcamp_va"]
     foreach {name value} $params {
-        lappend lines "+ $name=[format %.8g $value]"
+        lappend lines "+ $name=[format %.10g $value]"
     }
     lappend lines "N1 vdd vss inp inn out ibias pd fcamp_va vos={vos}" ".ends fcamp"
     puts [join $lines \n]

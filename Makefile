@@ -54,20 +54,12 @@ build/models/%.osdi: models/%.va
 	openvaf $< -o $@
 
 # fcamp's model through its benches at tt against a sign-off run of fcamp, by default the one that
-# make test has just made; the model's offset is set to that run's offset sigma and read back
+# make test has just made
 MODEL_REFERENCE ?= build/signoff/fcamp
-MODEL_BENCHES := ac slew swing supply wake offset
-
-build/models/fcamp.spice: models/fcamp_params.spice models/wrapper.tcl models/lib.tcl $(MODEL_REFERENCE)/spec/values.csv
-	@mkdir -p $(@D)
-	tclsh models/wrapper.tcl models/fcamp_params.spice $(MODEL_REFERENCE) > $@
 
 .PHONY: model-check
-model-check: build/models/fcamp.osdi build/models/fcamp.spice $(MODEL_BENCHES:%=build/benches/%.spice)
-	rm -rf build/models/run
-	signoff sim models/fcamp_model.toml $(MODEL_BENCHES) --corner tt --schematic --samples 0 -j 2 \
-	    --out build/models/run > build/models/run.txt 2>&1 || test $$? -eq 1 || { cat build/models/run.txt; exit 1; }
-	tclsh models/compare.tcl build/models/run $(MODEL_REFERENCE)
+model-check: build/models/fcamp.osdi $(addprefix build/benches/,ac.spice slew.spice swing.spice supply.spice wake.spice offset.spice)
+	models/check $(MODEL_REFERENCE)
 
 .PHONY: xschem-home designs
 xschem-home:
@@ -79,7 +71,7 @@ designs:
 test: all
 	tests/run
 	@for d in $(DESIGNS); do signoff run signoff/$$d.toml || status=1; done; \
-	$(MAKE) model-check || status=1; \
+	models/check build/signoff/fcamp || status=1; \
 	echo "pending:"; cat signoff/pending; exit $${status:-0}
 
 clean:

@@ -135,9 +135,11 @@ module fcamp_va(vdd, vss, inp, inn, out, ibias, pd);
         I(wake, vss) <+ (V(wake, vss) - on_target) / rw + ddt(cw * V(wake, vss));
         on = 0.5 * (1 + tanh((V(wake, vss) - 0.5) / 0.005));
 
-        // input pair: transconductance over the common mode, fading outside vcm_lo..vcm_hi
-        vcm = (V(inp, vss) + V(inn, vss)) / 2;
-        outside = max(vcm_lo - vcm, 0) + max(vcm - vcm_hi, 0);
+        // input pair: transconductance over the common mode, fading outside vcm_lo..vcm_hi; the
+        // range is left only when both inputs are past one end, because a follower's large step
+        // spreads them far apart for a while and the conducting side alone sets the tail
+        vcm = min(max((V(inp, vss) + V(inn, vss)) / 2, vcm_lo), vcm_hi);
+        outside = max(vcm_lo - max(V(inp, vss), V(inn, vss)), 0) + max(min(V(inp, vss), V(inn, vss)) - vcm_hi, 0);
         window = exp(-pow(outside / vcm_fade, 2));
         gm_cm = gm * (1 + gm_slope * (vcm - vcm_nom)) * window;
         vid = V(inp, inn) + vos;

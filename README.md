@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, and redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, and prints signoff/pending. CI then prints, for every design, the run count and the median, largest and summed run time of each bench (`bin/runtimes build/signoff/NAME`), and its own wall time.
+`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one, and compiles fcamp's Verilog-A model into build/models/fcamp.osdi. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, then fcamp's model through its benches at tt against that sign-off run (`models/check`), and prints signoff/pending. CI then prints, for every design, the run count and the median, largest and summed run time of each bench (`bin/runtimes build/signoff/NAME`), and its own wall time.
 
 The crossing study runs outside CI, and takes more than an hour on eight cores:
 
@@ -18,6 +18,14 @@ make -j8 crossings
 ```
 
 It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load, the operating area of every transistor, and the ac and slew benches over 100 mismatch samples at the narrowest crossings, and writes the tables that doc/crossings.rst includes.
+
+The model is checked on its own against any sign-off run folder of fcamp, in a few seconds:
+
+```
+make model-check MODEL_REFERENCE=build/signoff/fcamp
+```
+
+doc/fcamp_model.rst describes the model, its parameters and the check.
 
 fcsize is run on its own:
 
@@ -31,7 +39,7 @@ The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-
 
 ## Tools
 
-The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. Sign-off needs `signoff`, the sign-off command installed on the machine. The model needs OpenVAF (`openvaf`). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 
@@ -44,6 +52,7 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | design/NAME/ | schematic, symbol and drawing script of each block |
 | benches/ | testbench schematics |
 | layout/ | Magic Tcl layout generators |
+| models/ | the Verilog-A model of fcamp, its generated parameters, their generator and the model's check |
 | study/ | study configurations and decks that run outside sign-off, and their analysis scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | sizing report, design review table and datasheets |

@@ -4,10 +4,10 @@ BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist benches layout process sizing test clean
+.PHONY: all netlist benches layout process sizing model test clean
 .DELETE_ON_ERROR:
 
-all: netlist benches layout process sizing
+all: netlist benches layout process sizing model
 
 netlist: $(DESIGNS:%=build/netlist/%.spice)
 
@@ -18,6 +18,8 @@ layout: $(DESIGNS:%=build/gds/%.gds)
 process: $(CORNERS:%=build/process/sky130_%.tcl)
 
 sizing: $(DESIGNS:%=build/sizing/%.sch)
+
+model: build/models/fcamp.osdi
 
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
@@ -47,6 +49,18 @@ build/sizing/%.sch: design/%/draw.tcl specs/%.spec $(wildcard fcsize/*.tcl) \
 	bin/fcsize size specs/$*.spec --process sky130 --schematic $@.part > build/sizing/$*.txt
 	mv $@.part $@
 
+build/models/%.osdi: models/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# fcamp's model through its benches at tt against a sign-off run of fcamp, by default the one that
+# make test has just made
+MODEL_REFERENCE ?= build/signoff/fcamp
+
+.PHONY: model-check
+model-check: build/models/fcamp.osdi $(addprefix build/benches/,ac.spice slew.spice swing.spice supply.spice wake.spice offset.spice)
+	models/check $(MODEL_REFERENCE)
+
 .PHONY: xschem-home designs
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
@@ -57,6 +71,7 @@ designs:
 test: all
 	tests/run
 	@for d in $(DESIGNS); do signoff run signoff/$$d.toml || status=1; done; \
+	models/check build/signoff/fcamp || status=1; \
 	echo "pending:"; cat signoff/pending; exit $${status:-0}
 
 clean:

@@ -33,7 +33,7 @@ proc deck_rules {bench} {
     return $broken
 }
 
-foreach bench {ac slew swing supply wake offset} {
+foreach bench {ac slew swing supply wake offset rejection noise fpbw} {
     test deck-$bench "$bench deck leaves models, corner and fcamp to signoff" -body {
         deck_rules $bench
     } -result ok

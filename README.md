@@ -19,6 +19,14 @@ make -j8 crossings
 
 It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load, the operating area of every transistor, and the ac and slew benches over 100 mismatch samples at the narrowest crossings, and writes the tables that doc/crossings.rst includes.
 
+The typical rows of the datasheet are run outside CI as well, in about 12 minutes on two cores:
+
+```
+make -j2 datasheet-typical
+```
+
+It runs the rejection, noise and full-power bandwidth benches with `signoff sim study/datasheet.toml` on the extracted layout at tt, ss_hot and ff_cold, and writes doc/datasheet/fcamp_typical.rst. doc/datasheet/fcamp_typical_hand.rst defines the figures and sets hand calculations beside them.
+
 fcsize is run on its own:
 
 ```

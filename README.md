@@ -27,6 +27,14 @@ make model-check MODEL_REFERENCE=build/signoff/fcamp
 
 doc/fcamp_model.rst describes the model, its parameters and the check.
 
+The typical rows of the datasheet are run outside CI as well, in about 12 minutes on two cores:
+
+```
+make -j2 datasheet-typical
+```
+
+It runs the rejection, noise and full-power bandwidth benches with `signoff sim study/datasheet.toml` on the extracted layout at tt, ss_hot and ff_cold, and writes doc/datasheet/fcamp_typical.rst. doc/datasheet/fcamp_typical_hand.rst defines the figures and sets hand calculations beside them.
+
 fcsize is run on its own:
 
 ```

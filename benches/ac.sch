@@ -84,6 +84,11 @@ let gain_phase = cph(gain) * 180 / pi
 let phase_start = gain_phase[0]
 let log_freq = log10(real(frequency))
 
+* open-loop curve for the datasheet, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt gain_mag gain_phase
+
 * first fall through 0 dB
 let count = length(gain_mag)
 let index = 1

@@ -64,6 +64,11 @@ C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".o
 * 50 ns would leave trapezoidal ringing on a tail that ends just before a plateau is read
 tran 10n 2.2u 0 20n
 
+* step response for the datasheet, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata slew_curve.txt v(inp) v(out)
+
 * plateaus just before each edge and at the end
 meas tran in_low find v(inp) at=0.2u > slew.meas
 meas tran in_high find v(inp) at=1.2u >> slew.meas

@@ -116,6 +116,10 @@ end
 set middle_gain = \\"$&middle_gain\\"
 set middle_out = \\"$&middle_out\\"
 
+* every point's output and gain for the datasheet, in the run's folder
+echo out gain_db > swing_curve.txt
+echo $middle_out $middle_gain >> swing_curve.txt
+
 * each side visits its levels (1.5 V, 1.0 V and 0.5 V, or as far below vdd), then the end of the sweep
 * at 0.2 V (vdd - 0.2 V) unless a level is already below 40 dB; the first point below 40 dB and the
 * point before it bracket the end of the range
@@ -171,6 +175,7 @@ foreach side -1 1
     let ratio = v(out) / (v(inp) - v(inn))
     let gain = db(ratio)
     set gain = \\"$&gain\\"
+    echo $out_dc $gain >> swing_curve.txt
 
     * levels passed on this step, nearest first, each read between this point and the one before
     foreach rank 1 2 3
@@ -287,6 +292,7 @@ foreach side -1 1
       let ratio = v(out) / (v(inp) - v(inn))
       let gain = db(ratio)
       set gain = \\"$&gain\\"
+      echo $out_dc $gain >> swing_curve.txt
       if $gain >= $floor_db
         if $kept > 0
           let half = $weight_bad / 2

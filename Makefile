@@ -165,3 +165,27 @@ build/crossings/%/wires/spec/values.csv: build/gds/fcamp.gds build/benches/ac.sp
 	signoff sim study/wires.toml --samples 0 -j 2 wires --corner $* $(wires_$*) \
 	    --out $(@D:/spec=) > $(@D:/spec=).txt 2>&1 $(CROSS_KEEP)
 	! grep "gave no value" $(@D:/spec=).txt
+
+# The figures of doc/fcamp_datasheet.rst, run once outside CI: `make datasheet-plots`, which needs
+# matplotlib. Each run takes two cores, so make is run without -j. Each run records its commit and
+# command in made.txt for the captions.
+PLOTS_SIM := signoff sim signoff/fcamp.toml --samples 0 -j 2
+plots_open_loop := ac swing --corner tt,ss_hot,ff_cold --at vdd=5.0
+plots_slew := slew --corner tt
+plots_supply := supply --corner tt,ss_hot,ff_cold,sf_hot,fs_cold --at temp=-40,0,27,85,125
+
+.PHONY: datasheet-plots
+datasheet-plots: $(foreach r,open_loop slew supply,build/datasheet/$(r)/made.txt) build/datasheet/lvs/report.json \
+		build/lef/fcamp.lef
+	python3 study/datasheet_plots.py plots --runs build/datasheet --out doc/datasheet
+
+build/datasheet/%/made.txt: build/gds/fcamp.gds $(foreach b,ac slew swing supply,build/benches/$(b).spice)
+	@mkdir -p $(@D)
+	$(PLOTS_SIM) $(plots_$*) --out $(@D) > $(@D).txt 2>&1 $(CROSS_KEEP)
+	! grep "gave no value" $(@D).txt
+	{ git describe --always --dirty --abbrev=7; echo "$(PLOTS_SIM) $(plots_$*) --out $(@D)"; } > $@
+
+# fcamp.area_um2 comes from the lvs check
+build/datasheet/lvs/report.json: build/gds/fcamp.gds build/netlist/fcamp.spice
+	@mkdir -p $(@D)
+	signoff run signoff/fcamp.toml --only lvs -j 2 --out $(@D) > $(@D).txt 2>&1

@@ -19,6 +19,14 @@ make -j8 crossings
 
 It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load, the operating area of every transistor, and the ac and slew benches over 100 mismatch samples at the narrowest crossings, and writes the tables that doc/crossings.rst includes.
 
+The datasheet's figures are drawn outside CI as well, with make run without -j because each run takes two cores:
+
+```
+make datasheet-plots
+```
+
+It runs the ac and swing benches at tt, ss_hot and ff_cold, the slew bench at tt and the supply bench at every corner from -40 C to 125 C, each with `signoff sim` on the extracted layout, and signoff's lvs check for the area. study/datasheet_plots.py then draws the plots and the pictures of the symbol, schematic and layout into doc/datasheet/, and writes doc/datasheet/fcamp_figures.rst with a caption for each that names the run that made it.
+
 fcsize is run on its own:
 
 ```
@@ -31,7 +39,7 @@ The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-
 
 ## Tools
 
-The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. `make datasheet-plots` needs matplotlib for python3 (`python3 -m pip install matplotlib`), ImageMagick's convert, and KLayout's Python module under $PYTHON_EXE. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 

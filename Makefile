@@ -168,7 +168,7 @@ build/crossings/%/wires/spec/values.csv: build/gds/fcamp.gds build/benches/ac.sp
 
 # The figures of doc/fcamp_datasheet.rst, run once outside CI: `make datasheet-plots`, which needs
 # matplotlib. Each run takes two cores, so make is run without -j. Each run records its commit and
-# command in made.txt for the captions.
+# command in made.txt for the captions, the commit taken as the run starts.
 PLOTS_SIM := signoff sim signoff/fcamp.toml --samples 0 -j 2
 plots_open_loop := ac swing --corner tt,ss_hot,ff_cold --at vdd=5.0
 plots_slew := slew --corner tt
@@ -181,9 +181,10 @@ datasheet-plots: $(foreach r,open_loop slew supply,build/datasheet/$(r)/made.txt
 
 build/datasheet/%/made.txt: build/gds/fcamp.gds $(foreach b,ac slew swing supply,build/benches/$(b).spice)
 	@mkdir -p $(@D)
+	git describe --always --dirty --abbrev=7 > $(@D).commit
 	$(PLOTS_SIM) $(plots_$*) --out $(@D) > $(@D).txt 2>&1 $(CROSS_KEEP)
 	! grep "gave no value" $(@D).txt
-	{ git describe --always --dirty --abbrev=7; echo "$(PLOTS_SIM) $(plots_$*) --out $(@D)"; } > $@
+	{ cat $(@D).commit; echo "$(PLOTS_SIM) $(plots_$*) --out $(@D)"; } > $@
 
 # fcamp.area_um2 comes from the lvs check
 build/datasheet/lvs/report.json: build/gds/fcamp.gds build/netlist/fcamp.spice

@@ -174,12 +174,15 @@ plots_open_loop := ac swing --corner tt,ss_hot,ff_cold --at vdd=5.0
 plots_slew := slew --corner tt
 plots_supply := supply --corner tt,ss_hot,ff_cold,sf_hot,fs_cold --at temp=-40,0,27,85,125
 
+PLOTS_RUNS := open_loop slew supply
+PLOTS_LVS := signoff run signoff/fcamp.toml --only lvs -j 2
+
 .PHONY: datasheet-plots
-datasheet-plots: $(foreach r,open_loop slew supply,build/datasheet/$(r)/made.txt) build/datasheet/lvs/report.json \
-		build/lef/fcamp.lef
+datasheet-plots: $(PLOTS_RUNS:%=build/datasheet/%/made.txt) build/datasheet/lvs/made.txt build/lef/fcamp.lef
 	python3 study/datasheet_plots.py plots --runs build/datasheet --out doc/datasheet
 
-build/datasheet/%/made.txt: build/gds/fcamp.gds $(foreach b,ac slew swing supply,build/benches/$(b).spice)
+$(PLOTS_RUNS:%=build/datasheet/%/made.txt): build/datasheet/%/made.txt: build/gds/fcamp.gds \
+		$(foreach b,ac slew swing supply,build/benches/$(b).spice)
 	@mkdir -p $(@D)
 	git describe --always --dirty --abbrev=7 > $(@D).commit
 	$(PLOTS_SIM) $(plots_$*) --out $(@D) > $(@D).txt 2>&1 $(CROSS_KEEP)
@@ -187,6 +190,8 @@ build/datasheet/%/made.txt: build/gds/fcamp.gds $(foreach b,ac slew swing supply
 	{ cat $(@D).commit; echo "$(PLOTS_SIM) $(plots_$*) --out $(@D)"; } > $@
 
 # fcamp.area_um2 comes from the lvs check
-build/datasheet/lvs/report.json: build/gds/fcamp.gds build/netlist/fcamp.spice
+build/datasheet/lvs/made.txt: build/gds/fcamp.gds build/netlist/fcamp.spice
 	@mkdir -p $(@D)
-	signoff run signoff/fcamp.toml --only lvs -j 2 --out $(@D) > $(@D).txt 2>&1
+	git describe --always --dirty --abbrev=7 > $(@D).commit
+	$(PLOTS_LVS) --out $(@D) > $(@D).txt 2>&1
+	{ cat $(@D).commit; echo "$(PLOTS_LVS) --out $(@D)"; } > $@

@@ -113,8 +113,8 @@ def read_made(folder):
         raise DataError(f"{path}: missing")
     with open(path) as file:
         lines = [line.strip() for line in file if line.strip()]
-    if len(lines) != 2 or not lines[1].startswith("signoff sim "):
-        raise DataError(f"{path}: expected a commit and a signoff sim command")
+    if len(lines) != 2 or not re.match(r"signoff (sim|run) ", lines[1]):
+        raise DataError(f"{path}: expected a commit and a signoff command")
     return {"commit": lines[0], "command": lines[1]}
 
 
@@ -129,7 +129,7 @@ def run_folder(runs, bench, corner):
 
 def read_runs(runs):
     data = {"made": {}}
-    for run in ("open_loop", "slew", "supply"):
+    for run in ("open_loop", "slew", "supply", "lvs"):
         data["made"][run] = read_made(os.path.join(runs, run))
     open_loop = os.path.join(runs, "open_loop")
     for kind in ("ac", "swing"):
@@ -138,6 +138,7 @@ def read_runs(runs):
     slew = os.path.join(runs, "slew")
     data["slew"] = read_curve("slew", os.path.join(run_folder(slew, "slew", "tt"), CURVES["slew"][0]))
     data["supply"] = read_supply(os.path.join(runs, "supply", "spec", "values.csv"))
+    data["area"] = read_area(os.path.join(runs, "lvs", "report.json"))
     return data
 
 
@@ -399,8 +400,8 @@ def write_fragment(path, commit, made, size, area, box):
                           f"Schematic of {CELL} (design/{CELL}/{CELL}.sch), exported by xschem. {tools}")
     lines += figure_entry(f"{CELL}_layout.png", f"{CELL} layout",
                           f"Layout of {CELL} drawn by KLayout, {box[2] - box[0]:.2f} um by {box[3] - box[1]:.2f} um "
-                          f"of drawn shapes. The LEF size is {width:.2f} um by {height:.2f} um, "
-                          f"and {CELL}.area_um2 is {area:.0f} um2. {tools}")
+                          f"of drawn shapes, and {width:.2f} um by {height:.2f} um in its LEF. {tools} "
+                          f"{CELL}.area_um2 is {area:.0f} um2, from the lvs check. {run_caption(made['lvs'])}")
     lines += figure_entry(f"{CELL}_bode.png", "open-loop gain and phase",
                           "Open-loop gain and phase of the extracted layout (ac bench) with the 10 pF load "
                           f"at an output of 2.5 V and a 5 V supply. {run_caption(made['open_loop'])}")
@@ -435,7 +436,6 @@ def commit_name():
 def make_plots(arguments):
     data = read_runs(arguments.runs)
     size = read_lef_size(arguments.lef)
-    area = read_area(arguments.area)
     if not os.path.isfile(arguments.gds):
         raise DataError(f"{arguments.gds}: missing")
     for source in (arguments.symbol, arguments.schematic):
@@ -454,7 +454,7 @@ def make_plots(arguments):
                    {"@symname": CELL, "@name": ""}, 0)
     xschem_picture(arguments.schematic, work, os.path.join(out, f"{CELL}_schematic.png"), 288, {}, 0.7)
     box = layout_picture(arguments.gds, work, os.path.join(out, f"{CELL}_layout.png"))
-    write_fragment(os.path.join(out, f"{CELL}_figures.rst"), commit_name(), data["made"], size, area, box)
+    write_fragment(os.path.join(out, f"{CELL}_figures.rst"), commit_name(), data["made"], size, data["area"], box)
 
 
 def main():
@@ -464,7 +464,6 @@ def main():
     plots.add_argument("--runs", default="build/datasheet")
     plots.add_argument("--out", default="doc/datasheet")
     plots.add_argument("--lef", default=f"build/lef/{CELL}.lef")
-    plots.add_argument("--area", default="build/datasheet/lvs/report.json")
     plots.add_argument("--gds", default=f"build/gds/{CELL}.gds")
     plots.add_argument("--symbol", default=f"design/{CELL}/{CELL}.sym")
     plots.add_argument("--schematic", default=f"design/{CELL}/{CELL}.sch")

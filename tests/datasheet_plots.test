@@ -21,12 +21,13 @@ proc runs_tree {name} {
     global root cases
     set runs [file join $root build tests $name]
     file delete -force $runs
-    foreach run {open_loop slew supply} {
+    foreach run {open_loop slew supply lvs} {
         file mkdir [file join $runs $run]
         set file [open [file join $runs $run made.txt] w]
         puts $file "0123abc\nsignoff sim signoff/fcamp.toml --samples 0 -j 2 $run"
         close $file
     }
+    file copy [file join $cases report.json] [file join $runs lvs]
     foreach corner {tt ss_hot ff_cold} {
         file mkdir [file join $runs open_loop spec ac $corner] [file join $runs open_loop spec swing $corner]
         file copy [file join $cases ac_curve.txt] [file join $runs open_loop spec ac $corner]
@@ -93,7 +94,7 @@ test datasheet-supply-gap {a corner without one of the temperatures of tt fails}
 
 test datasheet-runs {a complete set of runs is read} -body {
     plots read runs [runs_tree datasheet-runs]
-} -result {0 {ac made slew supply swing}}
+} -result {0 {ac area made slew supply swing}}
 
 test datasheet-runs-missing {a corner's run folder that is missing fails} -body {
     set runs [runs_tree datasheet-runs-missing]
@@ -108,6 +109,12 @@ test datasheet-plots-garbled {plots stops on a garbled curve and draws nothing} 
     file delete -force $out
     list {*}[plots plots --runs $runs --out $out] [file exists $out]
 } -result {1 {error: build/tests/datasheet-plots-garbled/open_loop/spec/ac/ss_hot/ac_curve.txt:7: gain_mag is not finite: nan} 0}
+
+test datasheet-area-missing {a signoff report without the area fails} -body {
+    set runs [runs_tree datasheet-area-missing]
+    file copy -force [file join $cases report_no_area.json] [file join $runs lvs report.json]
+    plots read runs $runs
+} -result {1 {error: build/tests/datasheet-area-missing/lvs/report.json: no fcamp.area_um2}}
 
 test datasheet-made-missing {a run without the record of its commit and command fails} -body {
     set runs [runs_tree datasheet-made-missing]

@@ -14,6 +14,7 @@ CORNER_LABELS = {"tt": "tt, 27 C", "ss_hot": "ss_hot, 125 C", "ff_cold": "ff_col
 COLOURS = {"tt": "#1f4e99", "ss_hot": "#c0392b", "ff_cold": "#16a085",
            "sf_hot": "#8e44ad", "fs_cold": "#d68910"}
 STYLES = {"tt": "-", "ss_hot": "--", "ff_cold": "-."}
+MARKERS = {"tt": "o", "ss_hot": "v", "ff_cold": "^", "sf_hot": "s", "fs_cold": "D"}
 
 CURVES = {
     "ac": ("ac_curve.txt", ["frequency", "gain_mag", "gain_phase"], 10),
@@ -178,10 +179,16 @@ def pyplot():
     return plt
 
 
-def save(figure, path):
-    figure.savefig(path, bbox_inches="tight", pad_inches=0.08)
+# a layout picture of many hatched layers is kept small by a palette of colours
+def save(figure, path, colours=0, dpi=100):
+    figure.savefig(path, bbox_inches="tight", pad_inches=0.08, dpi=dpi)
     import matplotlib.pyplot as plt
     plt.close(figure)
+    if colours:
+        from PIL import Image
+        with Image.open(path) as image:
+            reduced = image.convert("RGB").quantize(colours, method=Image.Quantize.FASTOCTREE)
+        reduced.save(path, optimize=True)
 
 
 def plot_bode(curves, path):
@@ -198,7 +205,7 @@ def plot_bode(curves, path):
     phase.set_ylabel("phase (degree)")
     phase.set_xlabel("frequency (Hz)")
     phase.set_xlim(1, 1e9)
-    phase.set_yticks(range(-270, 1, 45))
+    phase.set_yticks(range(-360, 1, 45))
     save(figure, path)
 
 
@@ -223,27 +230,27 @@ def plot_gain_output(curves, path):
     for corner in EXTREMES:
         points = sorted(zip(curves[corner]["out"], curves[corner]["gain_db"]))
         axes.plot([out for out, gain in points], [gain for out, gain in points], color=COLOURS[corner],
-                  linestyle=STYLES[corner], marker="o", markersize=3.5, label=CORNER_LABELS[corner])
+                  linestyle=STYLES[corner], marker=MARKERS[corner], markersize=4, label=CORNER_LABELS[corner])
     axes.axhline(40, color="black", linewidth=0.8, linestyle=":")
     axes.set_xlim(0, 5)
     axes.set_ylim(bottom=0)
     axes.set_xlabel("output (V)")
     axes.set_ylabel("open-loop gain (dB)")
-    axes.legend(loc="lower center")
+    axes.legend(loc="upper left")
     save(figure, path)
 
 
 def plot_supply(currents, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    markers = {"tt": "o", "ss_hot": "v", "ff_cold": "^", "sf_hot": "s", "fs_cold": "D"}
     for corner in sorted(currents, key=lambda name: (name != "tt", name)):
         temperatures = sorted(currents[corner])
         axes.plot(temperatures, [currents[corner][temperature] for temperature in temperatures],
-                  color=COLOURS.get(corner, "black"), marker=markers.get(corner, "x"), markersize=4,
-                  label=f"{corner.split('_')[0]} ({corner})")
+                  color=COLOURS.get(corner, "black"), marker=MARKERS.get(corner, "x"), markersize=4,
+                  label=corner if corner == "tt" else f"{corner.split('_')[0]} (corner {corner})")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("supply current (mA)")
+    axes.ticklabel_format(axis="y", useOffset=False)
     axes.legend(loc="best")
     save(figure, path)
 
@@ -252,12 +259,12 @@ def plot_layout(image, box, path):
     plt = pyplot()
     picture = plt.imread(image)
     left, bottom, right, top = box
-    figure, axes = plt.subplots(figsize=(3.6, 3.6 * (top - bottom) / (right - left) + 0.6))
+    figure, axes = plt.subplots(figsize=(4.4, 4.4 * (top - bottom) / (right - left) + 0.6))
     axes.imshow(picture, extent=(left, right, bottom, top), interpolation="antialiased")
     axes.grid(False)
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    save(figure, path)
+    save(figure, path, colours=256, dpi=130)
 
 
 # pictures by xschem and klayout
@@ -373,7 +380,7 @@ def layout_picture(gds, work, path):
         raise DataError("PYTHON_EXE is not set, so klayout cannot draw the layout")
     lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     image = os.path.join(work, f"{CELL}_layout_raw.png")
-    result = subprocess.run([python, os.path.abspath(__file__), "layout", gds, lyp, image, "720"],
+    result = subprocess.run([python, os.path.abspath(__file__), "layout", gds, lyp, image, "880"],
                             check=True, capture_output=True, text=True, timeout=300)
     box = json.loads(result.stdout.strip().splitlines()[-1])
     plot_layout(image, box, path)
@@ -392,29 +399,34 @@ def figure_entry(image, alternative, caption):
 
 def write_fragment(path, commit, made, size, area, box):
     tools = f"Made on commit {commit} by ``make datasheet-plots``."
-    width, height = size
+    width, height = box[2] - box[0], box[3] - box[1]
+    if abs(width - size[0]) < 0.01 and abs(height - size[1]) < 0.01:
+        extent = f"{width:.2f} um by {height:.2f} um as in its LEF"
+    else:
+        extent = f"{width:.2f} um by {height:.2f} um, and {size[0]:.2f} um by {size[1]:.2f} um in its LEF"
     lines = [f".. generated by make datasheet-plots (study/datasheet_plots.py) on commit {commit}", ""]
     lines += figure_entry(f"{CELL}_symbol.png", f"{CELL} symbol",
                           f"Symbol of {CELL} (design/{CELL}/{CELL}.sym), exported by xschem. {tools}")
     lines += figure_entry(f"{CELL}_schematic.png", f"{CELL} schematic",
                           f"Schematic of {CELL} (design/{CELL}/{CELL}.sch), exported by xschem. {tools}")
     lines += figure_entry(f"{CELL}_layout.png", f"{CELL} layout",
-                          f"Layout of {CELL} drawn by KLayout, {box[2] - box[0]:.2f} um by {box[3] - box[1]:.2f} um "
-                          f"of drawn shapes, and {width:.2f} um by {height:.2f} um in its LEF. {tools} "
-                          f"{CELL}.area_um2 is {area:.0f} um2, from the lvs check. {run_caption(made['lvs'])}")
+                          f"Layout of {CELL}, {extent}, drawn by KLayout. {tools} "
+                          f"Its area by the lvs check ({CELL}.area_um2) is {area:.0f} um2. {run_caption(made['lvs'])}")
     lines += figure_entry(f"{CELL}_bode.png", "open-loop gain and phase",
-                          "Open-loop gain and phase of the extracted layout (ac bench) with the 10 pF load "
-                          f"at an output of 2.5 V and a 5 V supply. {run_caption(made['open_loop'])}")
+                          "Open-loop gain and phase of the extracted layout (ac bench) at tt, ss_hot and ff_cold, "
+                          "with the 10 pF load at an output of 2.5 V and a 5 V supply. "
+                          f"{run_caption(made['open_loop'])}")
     lines += figure_entry(f"{CELL}_slew.png", "slew steps",
                           "Follower output (slew bench) on the rising and the falling step of the input "
-                          f"between 1.5 V and 3.5 V, with the 10 pF load at tt and 27 C. {run_caption(made['slew'])}")
+                          f"between 1.5 V and 3.5 V, with the 10 pF load at tt. {run_caption(made['slew'])}")
     lines += figure_entry(f"{CELL}_gain_output.png", "open-loop gain against output",
-                          "Open-loop gain against output (swing bench) at a 5 V supply, at every output level that "
-                          "the bench solved. The dotted line is the 40 dB that bounds the swing range. "
+                          "Open-loop gain against output (swing bench) at tt, ss_hot and ff_cold and a 5 V supply. "
+                          "The points are the output levels that the bench solved, joined by lines. "
+                          "The dotted line is the 40 dB that bounds the swing range. "
                           f"{run_caption(made['open_loop'])}")
     lines += figure_entry(f"{CELL}_supply.png", "supply current against temperature",
                           "Current into vdd plus the current into ibias (supply bench) against temperature. "
-                          "Each corner keeps its process and its wire R and C, with its temperature replaced. "
+                          "Each corner keeps its process and its wire R and C, and its temperature is replaced. "
                           f"{run_caption(made['supply'])}")
     with open(path, "w") as file:
         file.write("\n".join(lines).rstrip() + "\n")

@@ -294,8 +294,8 @@ def inline_svg(text, names, least_stroke):
     return text
 
 
-# ImageMagick's own renderer starts every svg at a stroke opacity of 0 and multiplies into it, so
-# it draws no stroke at all; each stroke is drawn instead as filled polygons, with round joins
+# ImageMagick's own renderer starts every svg at a stroke opacity of 0 and multiplies into it, so it
+# draws no stroke at all. Each stroke is drawn instead as filled polygons with round joins.
 def outline_stroke(match):
     element = match.group(0)
     attributes = dict(re.findall(r'([\w:-]+)="([^"]*)"', element))

@@ -39,7 +39,7 @@ The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-
 
 ## Tools
 
-The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. `make datasheet-plots` needs matplotlib for python3 (`python3 -m pip install matplotlib`), ImageMagick's convert, and KLayout's Python module under $PYTHON_EXE. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. `make datasheet-plots` needs matplotlib for python3 (`python3 -m pip install matplotlib`, which brings Pillow), ImageMagick's convert, and KLayout's Python module under $PYTHON_EXE. Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 

@@ -35,6 +35,14 @@ make -j2 datasheet-typical
 
 It runs the rejection, noise and full-power bandwidth benches with `signoff sim study/datasheet.toml` on the extracted layout at tt, ss_hot and ff_cold, and writes doc/datasheet/fcamp_typical.rst. doc/datasheet/fcamp_typical_hand.rst defines the figures and sets hand calculations beside them.
 
+The datasheet's figures are drawn outside CI as well, with make run without -j because each run takes two cores:
+
+```
+make datasheet-plots
+```
+
+It runs the ac and swing benches at tt, ss_hot and ff_cold, the slew bench at tt and the supply bench at every corner from -40 C to 125 C, each with `signoff sim` on the extracted layout, and signoff's lvs check for the area. study/datasheet_plots.py then draws the plots and the pictures of the symbol, schematic and layout into doc/datasheet/, and writes doc/datasheet/fcamp_figures.rst with a caption for each that names the run that made it.
+
 fcsize is run on its own:
 
 ```
@@ -47,7 +55,7 @@ The first reproduces Design Approach for the Folded-Cascode Op Amp, Example 6.5-
 
 ## Tools
 
-The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. Sign-off needs `signoff`, the sign-off command installed on the machine. The model needs OpenVAF (`openvaf`). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
+The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK under $PDK_ROOT. fcsize needs Tcl 8.6 and tcllib, and its extraction and verification need ngspice, xschem and the PDK as well. `make datasheet-plots` needs matplotlib for python3 (`python3 -m pip install matplotlib`, which brings Pillow), ImageMagick's convert, and KLayout's Python module under $PYTHON_EXE. The model needs OpenVAF (`openvaf`). Sign-off needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the block is not signed off.
 
 ## Layout of the repository
 

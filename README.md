@@ -27,7 +27,13 @@ make model-check MODEL_REFERENCE=build/signoff/fcamp
 
 doc/fcamp_model.rst describes the model, its parameters and the check.
 
-The typical rows of the datasheet are run outside CI as well, in about 12 minutes on two cores:
+doc/fcamp_datasheet.rst is fcamp's datasheet. Its table of electrical characteristics is written from the spec/values.csv of a sign-off run, named by the commit that it ran on:
+
+```
+make datasheet-table SIGNOFF_RUN=build/signoff/fcamp SIGNOFF_COMMIT=6938694
+```
+
+The typical rows of the datasheet are run outside CI, in about 12 minutes on two cores:
 
 ```
 make -j2 datasheet-typical

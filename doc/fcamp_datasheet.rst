@@ -1,7 +1,7 @@
 fcamp datasheet
 ===============
 
-fcamp is a folded-cascode operational amplifier on the 5 V devices of SKY130 (nfet_g5v0d10v5 and pfet_g5v0d10v5). It runs from a single 5 V supply, drives a capacitive load of 5.5 pF to 10 pF with a unity-gain frequency of at least 10 MHz and a phase margin of at least 60 degrees, and draws under 0.5 mA. It is meant for buffers and switched-capacitor stages on the 5 V domain of a chip, where the load is capacitive and the feedback is at or near unity gain. The output is single-ended and not buffered, so it cannot drive a resistive load. A power-down input turns every current off and leaves the output at high impedance.
+fcamp is a folded-cascode operational amplifier on the 5 V devices of SKY130 (nfet_g5v0d10v5 and pfet_g5v0d10v5). It runs from a single 5 V supply, drives a capacitive load of 5.5 pF to 10 pF with a unity-gain frequency of at least 10 MHz and a phase margin of at least 60 degrees, and draws under 0.5 mA (section Electrical characteristics). It is meant for buffers and switched-capacitor stages on the 5 V domain of a chip, where the load is capacitive and the feedback is at or near unity gain. The output is single-ended and not buffered, so it cannot drive a resistive load. A power-down input turns every current off and leaves the output at high impedance.
 
 Every size comes from ``specs/fcamp.spec`` through fcsize (the documents fcsize and Sizing of fcamp). Every figure of this datasheet is from the layout extracted with wire resistance and names the run that made it.
 
@@ -59,7 +59,7 @@ The rows below are covered by no sign-off row and are given at tt only, with ss_
 
 .. include:: datasheet/fcamp_typical.rst
 
-The input noise is flicker noise up to beyond 100 kHz. The full-power bandwidth is 0.85 of SR / (2 pi Vpeak) with the falling slew rate, because the error voltage of the input pair bends the transfer before the output slews. CMRR rests on small asymmetries of the wiring (the schematic gives 110.7 dB at 1 Hz), and mismatch, which these runs leave out, will set it on a real part. PSRR from vss is not characterised.
+The input noise is flicker noise up to beyond 100 kHz. On commit 9752a19 the full-power bandwidth is 0.85 of SR / (2 pi Vpeak) with the falling slew rate, because the error voltage of the input pair bends the transfer before the output slews. CMRR rests on small asymmetries of the wiring (the schematic gives 110.7 dB at 1 Hz), and mismatch, which these runs leave out, will set it on a real part. PSRR from vss is not characterised.
 
 Power-down
 ----------
@@ -81,7 +81,7 @@ Verilog-A model    ``models/fcamp.va``                compiled by ``make`` with 
 model parameters   ``models/fcamp_params.spice``      ``models/params.tcl`` from the sign-off run's figures at tt
 =================  =================================  ================================================================
 
-The layout is 145.50 um by 235.37 um (34,246 um2), with every pin on met3 at the edge: vdd and out at the top, and vss, inp, inn, ibias and pd at the bottom (fcamp layout, section Pins). The LEF marks every layer but the pins as one obstruction.
+The layout is 145.50 um by 235.37 um as its LEF gives, and 34,246 um2 by signoff's lvs check on commit 1064f31, with every pin on met3 at the edge: vdd and out at the top, and vss, inp, inn, ibias and pd at the bottom (fcamp layout, section Pins). The LEF marks every layer but the pins as one obstruction.
 
 The Verilog-A model gives the DC gain and its fall toward the swing ends, the two poles that give GB and phase margin, slew limiting on both edges, the swing, the input common-mode range, an offset parameter (``vos``), the supply current and power-down with its wake-up delay. Its parameters are the tt figures of the sign-off run on commit 6938694. ``make test`` runs it through the ac, slew, swing, supply, wake and offset benches after every sign-off run and compares 17 figures with the run's own tt figures. On that run the largest difference was the wake-up time, 0.64% against a tolerance of 5% (``make model-check`` with MODEL_REFERENCE set to that run's folder). The model holds at tt and 27 C only. It has no corner, temperature, mismatch, noise or rejection, and the document fcamp Verilog-A model gives its limits.
 
@@ -95,4 +95,4 @@ Each caption names the commit and the command of its run. The plots and pictures
 Limitations
 -----------
 
-Three stretch rows are not met, and ``signoff/pending`` lists them with their figures. The open-loop gain 0.5 V from either rail is 57 dB to 67 dB over the corners, against a stretch bar of 66 dB. The gain stays at or above 66 dB from 1.0 V to vdd - 1.0 V at every corner and supply (row cross_gain_out). The input offset is 2.3 mV (one sigma over 30 mismatch samples at tt), against a stretch bar of 1 mV, so a user who needs a lower offset must trim it or use a larger input pair.
+Three stretch rows are not met, and ``signoff/pending`` lists them with their figures. In the sign-off run of commit 6938694, the open-loop gain 0.5 V from either rail is 57 dB to 67 dB over the corners, against a stretch bar of 66 dB. The gain stays at or above 66 dB from 1.0 V to vdd - 1.0 V at every corner and supply (row cross_gain_out). The input offset is 2.3 mV (one sigma over 30 mismatch samples at tt), against a stretch bar of 1 mV, so a user who needs a lower offset must trim it or use a larger input pair.

@@ -1,6 +1,8 @@
-DESIGNS := fcamp lshv
-# the designs that fcsize sizes; the others are sized in their schematic
+DESIGNS := fcamp lshv fcamp_ls
+# the designs that fcsize sizes, and those whose schematic design/NAME/draw.tcl draws with its sizes;
+# fcamp_ls's schematic holds only the two cells and is written by hand
 SIZED := fcamp
+DRAWN := lshv
 CORNERS := tt ss_hot ff_cold sf_hot fs_cold ss_cold
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 XSCHEM := xschem -n -s -q -x
@@ -19,7 +21,7 @@ layout: $(DESIGNS:%=build/gds/%.gds)
 
 process: $(CORNERS:%=build/process/sky130_%.tcl)
 
-sizing: $(SIZED:%=build/sizing/%.sch) $(patsubst %,build/drawing/%.sch,$(filter-out $(SIZED),$(DESIGNS)))
+sizing: $(SIZED:%=build/sizing/%.sch) $(DRAWN:%=build/drawing/%.sch)
 
 model: build/models/fcamp.osdi
 
@@ -29,7 +31,7 @@ build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
 	$(XSCHEM) --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-build/benches/%.spice: benches/%.sch $(wildcard design/*/*.sym design/*/*.sch) | xschem-home
+build/benches/%.spice: benches/%.sch $(wildcard benches/measure/*.ctl design/*/*.sym design/*/*.sch) | xschem-home
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
@@ -39,6 +41,10 @@ build/gds/%.gds: build/netlist/%.spice layout/%.tcl layout/lib.tcl
 	cd build/layout/$* && NETLIST=$(CURDIR)/$< OUT=$(CURDIR)/build CELL=$* \
 	    $(MAGIC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@
+
+# a block of cells reads their netlists, GDS and LEF
+build/netlist/fcamp_ls.spice: $(foreach d,fcamp lshv,design/$(d)/$(d).sch design/$(d)/$(d).sym)
+build/gds/fcamp_ls.gds: build/gds/fcamp.gds build/gds/lshv.gds
 
 # the parts of the lay:: library that layout/lib.tcl sources
 $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/lib.tcl,$(wildcard layout/*.tcl))): $(wildcard layout/lay/*.tcl)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wake: follower at vcm, pd released at 1 us, output preset low then high} 0 -400 0 0 0.5 0.5 {}
+T {wake: follower at vcm, pd released at 1 us through pd_in, output preset low then high} 0 -400 0 0 0.5 0.5 {}
 T {the ibias reference falls to zero current over the last 0.1 V below its rail, so in power-down the pin rises to vdd} 0 -200 0 0 0.3 0.3 {}
 N 0 -60 0 -30 {lab=vdd}
 N 0 30 0 60 {lab=0}
@@ -14,7 +14,7 @@ N 280 -60 280 -30 {lab=ref}
 N 280 30 280 60 {lab=iref}
 N 420 -60 420 -30 {lab=iref}
 N 420 30 420 60 {lab=ibias}
-N 560 -60 560 -30 {lab=pd}
+N 560 -60 560 -30 {lab=pd_in}
 N 560 30 560 60 {lab=0}
 N 840 -60 840 -30 {lab=inp}
 N 840 30 840 60 {lab=0}
@@ -34,7 +34,7 @@ N 1800 50 1800 80 {lab=0}
 N 1660 -40 1720 -40 {lab=inp}
 N 1660 -20 1720 -20 {lab=out}
 N 1660 20 1720 20 {lab=ibias}
-N 1660 40 1720 40 {lab=pd}
+N 1660 40 1720 40 {lab=pd_in}
 N 1880 0 1940 0 {lab=out}
 C {devices/vsource.sym} 0 0 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} 0 -60 3 1 {name=p1 sig_type=std_logic lab=vdd}
@@ -49,7 +49,7 @@ C {devices/vsource.sym} 420 0 0 0 {name=Vibias value=0 savecurrent=false}
 C {devices/lab_pin.sym} 420 -60 3 1 {name=p5 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 420 60 3 0 {name=p6 sig_type=std_logic lab=ibias}
 C {devices/vsource.sym} 560 0 0 0 {name=Vpd value="pwl(0 \{vdd\} 1u \{vdd\} 1.001u 0)" savecurrent=false}
-C {devices/lab_pin.sym} 560 -60 3 1 {name=p7 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 560 -60 3 1 {name=p7 sig_type=std_logic lab=pd_in}
 C {devices/gnd.sym} 560 60 0 0 {name=g3 lab=0}
 C {devices/vsource.sym} 840 0 0 0 {name=Vinp value=\{vcm\} savecurrent=false}
 C {devices/lab_pin.sym} 840 -60 3 1 {name=p8 sig_type=std_logic lab=inp}
@@ -74,45 +74,6 @@ C {devices/gnd.sym} 1800 80 0 0 {name=g9 lab=0}
 C {devices/lab_pin.sym} 1660 -40 0 0 {name=p16 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1660 -20 0 0 {name=p17 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1660 20 0 0 {name=p18 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1660 40 0 0 {name=p19 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1660 40 0 0 {name=p19 sig_type=std_logic lab=pd_in}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=p20 sig_type=std_logic lab=out}
-C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value=".option num_threads=1
-.model swpreset sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.control
-* supply and common mode from their sources, so no operating point is spent on reading them
-let rail = @vdd[dc]
-set rail = \\"$&rail\\"
-let common = @vinp[dc]
-set common = \\"$&common\\"
-set slowest = 0
-set settled = 0
-
-* the output is high impedance in power-down, so the switch presets it until 0.5 us
-foreach start 0 $rail
-  alter vpreset dc = $start
-  * the run ends 1 us past the 5 us limit; the output stays within 0.5 mV of its final value from
-  * 2 us on at tt, ss_hot and fs_cold, and a run that has not settled by then fails its row
-  tran 2n 7u 0 20n
-  let half = $rail / 2
-  meas tran pd_fall when v(pd)=$&half fall=1 >> wake.meas
-  let miss = abs(v(out) - $common) - 0.01 * $common
-  let end_miss = miss[length(miss) - 1]
-  if end_miss < 0
-    meas tran entry when miss=0 fall=last >> wake.meas
-    let twake = (entry - pd_fall) * 1e6
-    if twake > $slowest
-      set slowest = \\"$&twake\\"
-    end
-    let count = $settled + 1
-    set settled = \\"$&count\\"
-  else
-    echo error: output outside 1% of $common V at the end of the run from $start V
-  end
-end
-
-if $settled > 1
-  let twake_us = $slowest
-  print twake_us
-end
-.endc
-"}
+C {devices/code_shown.sym} 0 250 0 0 {name=measure only_toplevel=false value="tcleval([read_data_nonewline [abs_sym_path measure/wake.ctl]])"}

@@ -133,7 +133,12 @@ proc lay::finish {cell ports out} {
     property FIXED_BBOX "$x1 $y1 $x2 $y2"
     select clear
     puts [format "%s: %.2f um x %.2f um" $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    write_views $cell $out
+}
 
+# run Magic's full DRC on the loaded cell, printing each rule's count, and
+# write its GDS and LEF
+proc lay::write_views {cell out} {
     drc on
     drc style drc(full)
     select top cell

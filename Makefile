@@ -201,12 +201,13 @@ build/crossings/%/wires/spec/values.csv: build/gds/fcamp.gds build/benches/ac.sp
 
 # The datasheet's table of electrical characteristics, from a sign-off run's spec/values.csv:
 # `make datasheet-table SIGNOFF_RUN=FOLDER SIGNOFF_COMMIT=HASH`, for the run of CI on that commit,
-# and DESIGN=lshv for lshv's table in doc/lshv/.
+# and DESIGN=lshv or DESIGN=fcamp_ls for the table of that block in its folder under doc/.
 DESIGN ?= fcamp
 SIGNOFF_RUN ?= build/signoff/$(DESIGN)
 SIGNOFF_COMMIT ?= $(shell git rev-parse --short HEAD)
 table_folder_fcamp := doc/datasheet
 table_folder_lshv := doc/lshv
+table_folder_fcamp_ls := doc/fcamp_ls
 
 .PHONY: datasheet-table
 datasheet-table:

@@ -36,7 +36,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - high
      - With vddl at 0 V the latch node of lshv floats and pd settled at 0.6 V to 0.9 V, so the amplifier turned on.
      - A vddl detector on the 5 V side, a latch of its own that a pull-down to vddl (MD1, gate on a bias above vss) turns over once vddl is lost and that MD5 turns back once vddl is up. While vddl is absent it pulls set_b low and pd high. It draws no current in either state.
-     - rows no_lv_level, no_lv_level_drop and lv_loss of signoff/lshv.toml at every corner; fault no_vddl_detector (the detector's outputs cut off) fails lv_loss
+     - rows no_lv_level, no_lv_level_drop and lv_loss of signoff/lshv.toml at every corner; fault no_vddl_detector (the detector's outputs cut off) fails lv_loss. At the block, rows no_lv_current and no_lv_current_seq of signoff/fcamp_ls.toml, and the same fault fails no_lv_current_seq (470 uA to 487 uA against 2 uA)
    * - R6
      - medium
      - Reading 180 degrees plus the phase of v(out)/v(drive) gave 266 degrees for a true margin of 86 degrees.
@@ -151,7 +151,7 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - medium
      - high_level and no_lv_level passed at pd of 4.4 V with vdd at 5.5 V, where fcamp's pd inverter draws 51 uA to 115 uA.
      - Rows relative to the supply. Every bench loads pd with a copy of fcamp's pd inverter, on its own supply. pd stays within 16 uV of vdd with pd_lv high and within 2 mV with vddl at 0 V.
-     - rows high_level_drop and no_lv_level_drop of signoff/lshv.toml; fcamp_ls's row no_lv_current (pending row fcamp_ls:*)
+     - rows high_level_drop and no_lv_level_drop of signoff/lshv.toml; rows no_lv_current and no_lv_current_seq of signoff/fcamp_ls.toml, at most 33 nA at every corner (doc/fcamp_ls.rst)
    * - R27
      - medium
      - The delay mismatch rows ran at tt, where the shifter has the most margin, while a three-sigma threshold shift of the pull-down at fs, -40 C raised the stand-in's falling delay to 11 ns.

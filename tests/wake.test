@@ -41,6 +41,20 @@ test wake-past-run {an output that enters the band 0.1 us after the end of the r
     reading $run twake_us
 } -result none
 
+# the switch lets the output go at 0.5 us and pd falls at 1 us, so a leak of I moves it by
+# I * 0.5 us / 10 pF before the edge; the bar is 5% of the 5 V rail, 0.25 V or 5 uA
+test wake-leak-under {an output that drifts 0.24 V before pd falls still gives a figure} -body {
+    set run [bench_run wake-leak-under wake wake_leak.spice \
+        -param {wake_delay 2u rise_current 100u fall_current 40u leak_current 4.8u}]
+    expr {[reading $run twake_us] ne "none"}
+} -result 1
+
+test wake-leak-past {an output that drifts 0.26 V before pd falls was awake, and gives no figure} -body {
+    set run [bench_run wake-leak-past wake wake_leak.spice \
+        -param {wake_delay 2u rise_current 100u fall_current 40u leak_current 5.2u}]
+    list [reading $run twake_us] [regexp -line {^error: output moved} [dict get $run log]]
+} -result {none 1}
+
 test wake-never {an output that never wakes gives no figure} -body {
     set run [bench_run wake-never wake wake_never.spice]
     reading $run twake_us

@@ -18,7 +18,7 @@ meas tran loss_avg avg idd from=43u to=45u
 let idd_run_ma = run_avg / 1e3
 print idd_run_ma
 if idd_run_ma < 0.1
-  echo error: the amplifier draws $&idd_run_ma mA before vddl falls, so it never woke
+  echo error: the amplifier draws $&idd_run_ma mA before vddl falls and never woke
 end
 let idd_ramp_ua = ramp_avg
 let idd_loss_ua = loss_avg

@@ -23,7 +23,7 @@ process: $(CORNERS:%=build/process/sky130_%.tcl)
 
 sizing: $(SIZED:%=build/sizing/%.sch) $(DRAWN:%=build/drawing/%.sch)
 
-model: build/models/fcamp.osdi
+model: build/models/fcamp.osdi build/models/lshv.osdi
 
 .SECONDEXPANSION:
 build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sym | xschem-home
@@ -77,6 +77,15 @@ MODEL_REFERENCE ?= build/signoff/fcamp
 model-check: build/models/fcamp.osdi $(addprefix build/benches/,ac.spice slew.spice swing.spice supply.spice wake.spice offset.spice)
 	models/check $(MODEL_REFERENCE)
 
+# fcamp_ls's model, fcamp's joined to lshv's, through fcamp_ls's benches at tt against a sign-off
+# run of fcamp_ls
+MODEL_LS_REFERENCE ?= build/signoff/fcamp_ls
+
+.PHONY: model-check-ls
+model-check-ls: build/models/fcamp.osdi build/models/lshv.osdi \
+		$(addprefix build/benches/,ls_ac.spice ls_slew.spice ls_supply.spice ls_wake.spice ls_seq.spice)
+	models/check fcamp_ls $(MODEL_LS_REFERENCE)
+
 .PHONY: xschem-home designs
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
@@ -88,6 +97,7 @@ test: all
 	tests/run
 	@for d in $(DESIGNS); do signoff run signoff/$$d.toml || status=1; done; \
 	models/check build/signoff/fcamp || status=1; \
+	models/check fcamp_ls build/signoff/fcamp_ls || status=1; \
 	echo "pending:"; cat signoff/pending; exit $${status:-0}
 
 clean:

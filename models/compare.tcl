@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# usage: tclsh models/compare.tcl MODEL_RUN REFERENCE_RUN
-# MODEL_RUN is the signoff sim folder of models/fcamp_model.toml at tt, REFERENCE_RUN a signoff run
-# folder of signoff/fcamp.toml; the model's offset must be set to the reference's offset sigma
+# usage: tclsh models/compare.tcl [DESIGN] MODEL_RUN REFERENCE_RUN
+# DESIGN is fcamp (the default) or fcamp_ls, MODEL_RUN the signoff sim folder of
+# models/DESIGN_model.toml at tt and REFERENCE_RUN a signoff run folder of signoff/DESIGN.toml; fcamp's
+# model must have its offset set to the reference's offset sigma
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] .. study crossings.tcl]
@@ -9,7 +10,7 @@ source [file join [file dirname [info script]] .. study crossings.tcl]
 # figure, source in the reference, source in the model, tolerance (absolute in the figure's unit,
 # or relative in percent), unit, reason; a source is a row of values.csv at tt, the figure that a
 # bench's log prints at tt, or a sigma row over the tt samples
-set figures {
+dict set tables fcamp {
     gain            {row gain}                  {row gain}                  {absolute 0.3} dB
         "DC gain of the model, read by the bench at 1 Hz"
     gbw             {row gbw}                   {row gbw}                   {relative 2} MHz
@@ -46,6 +47,28 @@ set figures {
         "the model's offset set to the reference's sigma and read back, so a wrong sign is 200% off"
 }
 
+# the entries of a table that are named, in the table's order
+proc pick {table names} {
+    set picked {}
+    foreach {name reference model tolerance unit reason} $table {
+        if {$name in $names} {
+            lappend picked $name $reference $model $tolerance $unit $reason
+        }
+    }
+    return $picked
+}
+
+# fcamp_ls places fcamp's own layout, and its model carries fcamp's parameters, so the amplifier's
+# figures keep fcamp's tolerances; lshv adds a delay of about 2 ns to the wake-up and its leakage
+# to the currents
+dict set tables fcamp_ls [concat \
+    [pick [dict get $tables fcamp] {gain gbw pm slew_rise slew_fall supply_current pd_current wakeup}] {
+    no_lv_current       {row no_lv_current}     {row no_lv_current}     {absolute 0.01} uA
+        "as pd_current, with lshv's leakage added in the model"
+    no_lv_current_seq   {row no_lv_current_seq} {log seq idd_seq_ua}    {absolute 0.01} uA
+        "the transistor level's 2 us averages read a few nA above its operating point, the model's not; an amplifier left on draws 0.47 mA"
+}]
+
 proc fail {message} {
     puts stderr "compare: $message"
     exit 1
@@ -74,12 +97,20 @@ proc number {value} {
 }
 
 proc main {argv} {
-    global figures
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh models/compare.tcl MODEL_RUN REFERENCE_RUN"
+    global tables
+    if {[llength $argv] == 2} {
+        set argv [linsert $argv 0 fcamp]
+    }
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh models/compare.tcl \[DESIGN\] MODEL_RUN REFERENCE_RUN"
         exit 2
     }
-    lassign $argv model_run reference_run
+    lassign $argv design model_run reference_run
+    if {![dict exists $tables $design]} {
+        puts stderr "compare: no model of $design, only of [join [dict keys $tables] " and "]"
+        exit 2
+    }
+    set figures [dict get $tables $design]
     set model_values [model::values [file join $model_run spec values.csv] schematic]
     set reference_values [model::values [file join $reference_run spec values.csv] layout]
 

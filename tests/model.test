@@ -60,6 +60,7 @@ proc setting {source name value} {
         row {return [list spec/values.csv "^$name,tt,\[^,\]*," "$name,tt,$value,"]}
         swing {return [list spec/swing/tt/run.log "^$name = .*$" "$name = $value"]}
         offset {return [list spec/offset/tt/run.log "^$name = .*$" "$name = $value"]}
+        seq {return [list spec/seq/tt/run.log "^$name = .*$" "$name = $value"]}
     }
 }
 
@@ -89,23 +90,38 @@ set tolerances {
     wakeup          row     wakeup              0.9     relative 5
     offset          offset  vos_mv              2.5     relative 1
 }
-foreach {figure source name reference kind bar} $tolerances {
-    set step [expr {$kind eq "relative" ? $reference * $bar / 100.0 : $bar}]
-    set inside [expr {$reference + 0.98 * $step}]
-    set outside [expr {$reference - 1.02 * $step}]
-    test model-inside-$figure "$figure at 0.98 of its tolerance above agrees" -body {
-        set folder [variant inside-$figure model [list [setting $source $name $inside]]]
-        lassign [compare $folder] status output
-        regexp -line "^\\| $figure .*$" $output line
-        list $status [string match "*| +*" $line] [string match "*outside |" $line]
-    } -result {0 1 0}
-    test model-outside-$figure "$figure at 1.02 of its tolerance below fails" -body {
-        set folder [variant outside-$figure model [list [setting $source $name $outside]]]
-        lassign [compare $folder] status output
-        regexp -line "^\\| $figure .*$" $output line
-        list $status [string match "*| -*| outside |" $line] [lastline $output]
-    } -result {1 1 {compared 17 figures, 1 outside their tolerance}}
+
+# a case of a figure moved by the edits: the comparison's status, the sign of the figure's
+# difference, its status column and the last line
+proc judged {command name base edits figure} {
+    set folder [variant $name $base $edits]
+    lassign [{*}$command $folder] status output
+    if {![regexp -line "^\\| $figure +\\|.*\\| (\[+-\])\[^|\]*\\|\[^|\]*\\| *(\\S*) *\\|$" $output -> sign column]} {
+        return "no row $figure"
+    }
+    list $status $sign $column [lastline $output]
 }
+
+# for every figure, a case at 0.98 of its tolerance to one side of the reference, which agrees,
+# and one at 1.02 to the other side, which fails
+proc tolerance_cases {prefix command base count side tolerances} {
+    set direction [expr {$side eq "above" ? 1 : -1}]
+    set other [expr {$side eq "above" ? "below" : "above"}]
+    set signs [expr {$side eq "above" ? {+ -} : {- +}}]
+    foreach {figure source name reference kind bar} $tolerances {
+        set step [expr {$kind eq "relative" ? $reference * $bar / 100.0 : $bar}]
+        set inside [expr {$reference + $direction * 0.98 * $step}]
+        set outside [expr {$reference - $direction * 1.02 * $step}]
+        test $prefix-inside-$figure "$figure at 0.98 of its tolerance $side agrees" \
+            -body [list judged $command $prefix-inside-$figure $base [list [setting $source $name $inside]] $figure] \
+            -result [list 0 [lindex $signs 0] {} "compared $count figures, 0 outside their tolerance"]
+        test $prefix-outside-$figure "$figure at 1.02 of its tolerance $other fails" \
+            -body [list judged $command $prefix-outside-$figure $base [list [setting $source $name $outside]] $figure] \
+            -result [list 1 [lindex $signs 1] outside "compared $count figures, 1 outside their tolerance"]
+    }
+}
+
+tolerance_cases model compare model 17 above $tolerances
 
 test model-offset-sign {an offset read back with the wrong sign fails} -body {
     set folder [variant offset-sign model [list [setting offset vos_mv -2.5]]]
@@ -295,5 +311,240 @@ test model-params-no-samples {a run without offset samples fails} -body {
     lassign [params $folder] status output
     list $status [regexp {cannot read \S*tt_sample_\d/run\.log} $output]
 } -result {1 1}
+
+# fcamp_ls: the level shifter's model on its own, in decks of tests/cases/model, with the model
+# compiled from the source here
+proc shifter {deck} {
+    global root cases
+    if {[catch {exec make -s -C $root build/models/lshv.osdi} message]} {
+        error "make build/models/lshv.osdi: $message"
+    }
+    set folder [file join $root build tests model shifter-$deck]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "osdi [file join $root build models lshv.osdi]"
+    close $channel
+    set failed [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > run.log 2>&1} sh $folder \
+        [file join $cases shifter_$deck.spice]}]
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            set failed 1
+        }
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    if {$failed} {
+        return [dict create]
+    }
+    return $figures
+}
+
+# the figures of a deck to three decimals, none for a figure that it did not give
+proc printed {figures names} {
+    set values {}
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            lappend values [format %.3f [dict get $figures $name]]
+        } else {
+            lappend values none
+        }
+    }
+    return $values
+}
+
+test model-ls-threshold {pd follows pd_lv through half of vddl, whatever vdd, both ways} -body {
+    printed [shifter threshold] {up_1v8 down_1v8 up_1v62 down_1v62 up_1v98 down_1v98}
+} -result {0.900 0.900 0.810 0.810 0.990 0.990}
+
+test model-ls-release {pd is held high below the release level, which is the parameter} -body {
+    printed [shifter release] {pd_no_lv release release_early pd_below pd_tied_least loss}
+} -result {5.000 1.300 1.000 5.000 5.000 1.300}
+
+test model-ls-edges {each delay is its parameter, pd swings rail to rail and vdd carries istatic} -body {
+    printed [shifter edges] {delay_rise_ns delay_fall_ns pd_high pd_low idd_na}
+} -result {1.000 2.000 5.000 0.000 1.000}
+
+# fcamp_ls's parameters: fcamp's card as it is, and the level shifter's from a made-up lshv run
+proc ls_params {folder {fcamp ""}} {
+    global root cases
+    if {$fcamp eq ""} {
+        set fcamp [file join $root models fcamp_params.spice]
+    }
+    script ls_params $fcamp $folder "commit 0000000 (a case)"
+}
+
+# the lines of a SPICE file from its .model card of fcamp_va up to its next line that is no parameter
+proc card {text} {
+    regexp {\n(\.model fcamp_va fcamp_va\n(?:\+ [^\n]*\n)+)} $text -> card
+    return $card
+}
+
+test model-ls-params-derived {the level shifter's parameters from the run, fcamp's card unchanged} -body {
+    lassign [ls_params [file join $cases lshv]] status output
+    set channel [open [file join $root models fcamp_params.spice]]
+    set fcamp [read $channel]
+    close $channel
+    list $status \
+        [param $output delay_rise] [param $output delay_fall] [param $output release_level] [param $output istatic] \
+        [regexp -line {^\.subckt fcamp_ls vdd vss vddl inp inn out ibias pd_lv vos=0\.000199967$} $output] \
+        [regexp -line {^N2 vdd vss vddl pd_lv pd lshv_va$} $output] \
+        [expr {[card $output] eq [card $fcamp] && [card $fcamp] ne ""}]
+} -result {0 1e-09 2e-09 1.3 5e-10 1 1 1}
+
+test model-ls-params-first-line {the first line names the generator and the lshv run} -body {
+    lassign [ls_params [file join $cases lshv]] status output
+    lindex [split $output \n] 0
+} -result {* generated by models/ls_params.tcl from the lshv run of commit 0000000 (a case), figures at tt}
+
+test model-ls-params-missing-row {an lshv run without its release level fails} -body {
+    set folder [variant ls-params-missing-row lshv {{spec/values.csv {^release_level,tt,.*\n} {}}}]
+    lassign [ls_params $folder] status output
+    list $status [regexp {has no release_level at 'tt'} $output] [regexp {\.subckt} $output]
+} -result {1 1 0}
+
+test model-ls-params-schematic {an lshv run on the schematic fails} -body {
+    set folder [variant ls-params-schematic lshv {{spec/values.csv {^delay_fall,tt,2\.0,ns,layout$} {delay_fall,tt,2.0,ns,schematic}}}]
+    lassign [ls_params $folder] status output
+    list $status [regexp {delay_fall at 'tt' was run on the schematic, not the layout} $output]
+} -result {1 1}
+
+test model-ls-params-zero {a release level of 0 V fails} -body {
+    set folder [variant ls-params-zero lshv {{spec/values.csv {^release_level,tt,1\.3,} {release_level,tt,0,}}}]
+    lassign [ls_params $folder] status output
+    list $status [regexp {release_level of 0 from \S+ is not positive} $output]
+} -result {1 1}
+
+test model-ls-params-no-card {fcamp parameters without their card fail} -body {
+    set channel [open [file join $root models fcamp_params.spice]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^\.model fcamp_va fcamp_va$} $text {} text
+    set path [file join $root build tests model no-card.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [ls_params [file join $cases lshv] $path] status output
+    list $status [regexp {has no \.model fcamp_va card} $output]
+} -result {1 1}
+
+test model-ls-params-committed {the committed fcamp_ls model carries fcamp's card and offset} -body {
+    set texts {}
+    foreach name {fcamp_params fcamp_ls_params} {
+        set channel [open [file join $root models $name.spice]]
+        lappend texts [read $channel]
+        close $channel
+    }
+    lassign $texts fcamp block
+    regexp -line {^\.subckt fcamp .* (vos=\S+)$} $fcamp -> offset
+    list [expr {[card $block] eq [card $fcamp] && [card $fcamp] ne ""}] \
+        [regexp -line "^\\.subckt fcamp_ls vdd vss vddl inp inn out ibias pd_lv $offset\$" $block]
+} -result {1 1}
+
+# fcamp_ls's comparison: its own figures and those that it shares with fcamp's
+proc compare_ls {model {reference ""}} {
+    global cases
+    if {$reference eq ""} {
+        set reference [file join $cases ls_reference]
+    }
+    script compare fcamp_ls $model $reference
+}
+
+test model-ls-equal {equal figures of fcamp_ls agree} -body {
+    lassign [compare_ls [file join $cases ls_model]] status output
+    list $status [lastline $output] [regexp -line {^\| no_lv_current_seq +\| uA +\| 0\.0004 +\| 0\.0004 +\| \+0 uA +\| 0\.01 uA +\| +\|$} $output]
+} -result {0 {compared 10 figures, 0 outside their tolerance} 1}
+
+set ls_tolerances {
+    gain                row     gain            112.5   absolute 0.3
+    gbw                 row     gbw             16.0    relative 2
+    pm                  row     pm              74.0    absolute 1
+    slew_rise           row     slew_rise       17.5    relative 3
+    slew_fall           row     slew_fall       13.0    relative 3
+    supply_current      row     supply_current  0.47    relative 1
+    pd_current          row     pd_current      0.0004  absolute 0.01
+    wakeup              row     wakeup          0.9     relative 5
+    no_lv_current       row     no_lv_current   0.0004  absolute 0.01
+    no_lv_current_seq   seq     idd_seq_ua      0.0004  absolute 0.01
+}
+tolerance_cases model-ls compare_ls ls_model 10 below $ls_tolerances
+
+test model-ls-worst-first {the worst of fcamp_ls's own figures is found when it comes first} -body {
+    set folder [variant ls-worst-first ls_model [list [setting row no_lv_current 0.0094] [setting seq idd_seq_ua 0.0034]]]
+    lassign [compare_ls $folder] status output
+    list $status [regexp -line {^worst: no_lv_current at 0\.90 of its tolerance$} $output]
+} -result {0 1}
+
+test model-ls-worst-last {the worst of fcamp_ls's own figures is found when it comes last} -body {
+    set folder [variant ls-worst-last ls_model [list [setting row no_lv_current 0.0034] [setting seq idd_seq_ua 0.0094]]]
+    lassign [compare_ls $folder] status output
+    list $status [regexp -line {^worst: no_lv_current_seq at 0\.90 of its tolerance$} $output]
+} -result {0 1}
+
+test model-ls-missing-row {a model run without no_lv_current fails} -body {
+    set folder [variant ls-missing-row ls_model {{spec/values.csv {^no_lv_current,tt,.*\n} {}}}]
+    lassign [compare_ls $folder] status output
+    list $status [regexp {values\.csv has no no_lv_current at 'tt'} $output]
+} -result {1 1}
+
+test model-ls-missing-reference-row {a reference without no_lv_current_seq fails} -body {
+    set folder [variant ls-missing-reference-row ls_reference {{spec/values.csv {^no_lv_current_seq,tt,.*\n} {}}}]
+    lassign [compare_ls [file join $cases ls_model] $folder] status output
+    list $status [regexp {values\.csv has no no_lv_current_seq at 'tt'} $output]
+} -result {1 1}
+
+test model-ls-missing-log {a model run without the seq bench's log fails} -body {
+    set folder [variant ls-missing-log ls_model {spec/seq/tt/run.log}]
+    lassign [compare_ls $folder] status output
+    list $status [regexp {cannot read \S*seq/tt/run\.log} $output]
+} -result {1 1}
+
+test model-ls-missing-log-figure {a seq log that prints no idd_seq_ua fails} -body {
+    set folder [variant ls-missing-log-figure ls_model {{spec/seq/tt/run.log {^idd_seq_ua = .*\n} {}}}]
+    lassign [compare_ls $folder] status output
+    list $status [regexp {run\.log prints no idd_seq_ua} $output]
+} -result {1 1}
+
+test model-ls-garbled-value {a value of fcamp_ls that is not a number fails at its line} -body {
+    set folder [variant ls-garbled-value ls_model {{spec/values.csv {^no_lv_current,tt,0\.0004,} {no_lv_current,tt,0.0004 uA,}}}]
+    lassign [compare_ls $folder] status output
+    list $status [regexp {values\.csv:10: value '0\.0004 uA' of no_lv_current is not a number} $output]
+} -result {1 1}
+
+test model-ls-garbled-header {a reference values.csv without its header fails} -body {
+    set folder [variant ls-garbled-header ls_reference {{spec/values.csv {^row,where,value,unit,netlist\n} {}}}]
+    lassign [compare_ls [file join $cases ls_model] $folder] status output
+    list $status [regexp {values\.csv:1: not the header} $output]
+} -result {1 1}
+
+test model-ls-garbled-log {a garbled idd_seq_ua in the seq log fails} -body {
+    set folder [variant ls-garbled-log ls_model {{spec/seq/tt/run.log {^idd_seq_ua = .*$} {idd_seq_ua = 4.0e-04x}}}]
+    lassign [compare_ls $folder] status output
+    list $status [regexp {run\.log:8: idd_seq_ua = '4\.0e-04x' is not a number} $output]
+} -result {1 1}
+
+test model-ls-fcamp-reference {fcamp's reference run given to fcamp_ls's comparison fails} -body {
+    lassign [compare_ls [file join $cases ls_model] [file join $cases reference]] status output
+    list $status [regexp {has no pd_current at 'tt'|has no no_lv_current at 'tt'} $output]
+} -result {1 1}
+
+test model-ls-unknown-design {a design without a model is a usage error} -body {
+    lassign [script compare lshv [file join $cases ls_model] [file join $cases ls_reference]] status output
+    list $status $output
+} -result {2 {compare: no model of lshv, only of fcamp and fcamp_ls}}
+
+test model-check-usage {models/check with three arguments or an unknown design is a usage error} -body {
+    set statuses {}
+    foreach arguments {{fcamp_ls a b} {lshv build/signoff/lshv}} {
+        lappend statuses [catch {exec [file join $root models check] {*}$arguments 2>@1}] [lindex $::errorCode 2]
+    }
+    set statuses
+} -result {1 2 1 2}
 
 cleanupTests

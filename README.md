@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one, draws lshv's schematic with its own sizes into build/drawing/ for the same comparison, and compiles fcamp's Verilog-A model into build/models/fcamp.osdi. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, then fcamp's model through its benches at tt against that sign-off run (`models/check`), and prints signoff/pending. CI then prints, for every design, the run count and the median, largest and summed run time of each bench (`bin/runtimes build/signoff/NAME`), and its own wall time.
+`make` netlists every design and bench from its xschem schematic, generates every layout, extracts the square-law constants of the kit's models at every corner into build/process/, redraws every schematic and sizes it with fcsize into build/sizing/ for comparison with the committed one, draws lshv's schematic with its own sizes into build/drawing/ for the same comparison, and compiles the Verilog-A models of fcamp and lshv into build/models/fcamp.osdi and build/models/lshv.osdi. `make test` runs the project's own tests, then `signoff run signoff/NAME.toml` once for every design, then the models of fcamp and fcamp_ls through their benches at tt against those sign-off runs (`models/check`), and prints signoff/pending. CI then prints, for every design, the run count and the median, largest and summed run time of each bench (`bin/runtimes build/signoff/NAME`), and its own wall time.
 
 The crossing study runs outside CI, and takes more than an hour on eight cores:
 
@@ -41,7 +41,11 @@ The model is checked on its own against any sign-off run folder of fcamp, in a f
 make model-check MODEL_REFERENCE=build/signoff/fcamp
 ```
 
-doc/fcamp_model.rst describes the model, its parameters and the check.
+doc/fcamp_model.rst describes the model, its parameters and the check. fcamp_ls's model, fcamp's joined to the level shifter's, is checked the same way against a sign-off run folder of fcamp_ls, and doc/fcamp_ls_model.rst describes it:
+
+```
+make model-check-ls MODEL_LS_REFERENCE=build/signoff/fcamp_ls
+```
 
 doc/fcamp_datasheet.rst is fcamp's datasheet. Its table of electrical characteristics is written from the spec/values.csv of a sign-off run, named by the commit that it ran on:
 

@@ -115,7 +115,11 @@ symbol              ``design/fcamp_ls/fcamp_ls.sym``    drawn in xschem
 netlist             ``build/netlist/fcamp_ls.spice``    ``make netlist`` (xschem), with fcamp and lshv as subcircuits
 layout              ``build/gds/fcamp_ls.gds``          ``make layout`` (``layout/fcamp_ls.tcl`` in Magic)
 LEF abstract        ``lef/fcamp_ls.lef``                ``make layout``, the committed copy held equal to the built one
+Verilog-A model     ``models/lshv.va`` with fcamp's     compiled by ``make`` with OpenVAF, joined by the subcircuit of the parameter file
+model parameters    ``models/fcamp_ls_params.spice``    ``models/ls_params.tcl`` from fcamp's parameters and a run of lshv at tt
 ==================  ==================================  ====================================================
+
+The Verilog-A model is fcamp's model behind a model of the level shifter, which compares pd_lv with half of vddl and holds the amplifier off while vddl is below the release level. ``make test`` runs it through the benches of this datasheet at tt after every sign-off run and compares ten figures with the run's own tt figures (``models/check fcamp_ls``). The document fcamp_ls Verilog-A model gives its parameters, what it leaves out and the comparison.
 
 Limitations
 -----------

@@ -43,7 +43,7 @@ vdd       0.8 um, about 196 um   lshv's right vdd pin up the free column above l
 
 The block's pins are the pins of the two cells that lie on its top and bottom edges, labelled again in the top cell. lshv's vdd and pd pins on its top edge fall inside the block and are joined there. The cells keep the GDS of their generators (Magic reads them with ``gds readonly``), so the device cells of the two are read once where their names agree, which Magic derives from the device parameters.
 
-The block is 173.06 um x 235.37 um (40,733 um2), against 34,246 um2 for fcamp and 1,798 um2 for lshv. The area above lshv, about 27.6 um x 168 um, is empty, because the height is fcamp's. Magic's full DRC, the kit's KLayout deck, LVS of the whole against both subcircuits and the LEF check pass (``signoff run signoff/fcamp_ls.toml`` on commit c6b4ce6).
+The block is 173.06 um x 235.37 um (40,733 um2), against 34,246 um2 for fcamp and 1,798 um2 for lshv. The area above lshv, about 27.6 um x 168 um, is empty, because the height is fcamp's. Magic's full DRC, the kit's KLayout deck, LVS of the whole against both subcircuits and the LEF check pass (``signoff run signoff/fcamp_ls.toml`` in .ci/run on a clean clone of commit 29906e1).
 
 Operating conditions
 --------------------
@@ -79,21 +79,23 @@ With vddl absent, lshv's detector holds pd high. The row no_lv_current takes the
 Planted faults
 --------------
 
-Both are patches applied by ``signoff run`` to a copy of the project, which is then built again from the schematics.
+The first two are patches to the schematics, applied by ``signoff run`` to a copy of the project, which is then built again and simulated. The other two are patches to the project's own measurement and model code, caught by its tests.
 
-======================  ============================================  ===============================================
-fault                   patch                                         caught by
-======================  ============================================  ===============================================
-half_input_pair_w       W of fcamp's input pair halved                gbw, 9.62 MHz at ss_hot against 10 MHz
-no_vddl_detector        lshv's detector cut off from the latch        no_lv_current_seq, 470 uA to 487 uA at every corner
-======================  ============================================  ===============================================
+========================  ============================================  ===============================================
+fault                     patch                                         caught by
+========================  ============================================  ===============================================
+half_input_pair_w         W of fcamp's input pair halved                gbw, 9.62 MHz at ss_hot against 10 MHz
+no_vddl_detector          lshv's detector cut off from the latch        no_lv_current_seq, 470 uA to 487 uA at every corner
+ls_seq_first_case         ls_seq.ctl reports the ramp case alone        ``tests/fcamp_ls_benches.test``, case ls-seq-loss-larger
+lshv_model_vdd_threshold  the level shifter model reads half of vdd     ``tests/model.test``, case model-ls-threshold
+========================  ============================================  ===============================================
 
-The figures are from ``signoff run signoff/fcamp_ls.toml`` on commit c6b4ce6. Without its detector, lshv's latch keeps pd low once vddl is lost, so the amplifier runs on. At the block the operating point of no_lv_current also misses with this fault (478 uA at tt on the schematic), unlike lshv's own nolv bench, where the bare latch settles with pd high.
+The figures are from the sign-off run of .ci/run on a clean clone of commit 29906e1. Without its detector, lshv's latch keeps pd low once vddl is lost, so the amplifier runs on. At the block the operating point of no_lv_current also misses with this fault (478 uA at tt on the schematic), unlike lshv's own nolv bench, where the bare latch settles with pd high.
 
 Against fcamp alone
 -------------------
 
-The block should give fcamp's figures, with lshv's falling delay added to the wake-up and its static current added to the supply current. A second simulation of fcamp alone, on its own extracted layout and on the same commit c6b4ce6 (``signoff sim signoff/fcamp.toml supply wake --corner tt``), gave these at tt:
+The block should give fcamp's figures, with lshv's falling delay added to the wake-up and its static current added to the supply current. A second simulation of fcamp alone on its own extracted layout (``signoff sim signoff/fcamp.toml supply wake --corner tt``) and the sign-off run of fcamp_ls, both on commit c6b4ce6, gave these at tt:
 
 ==================  ==============  ==============  ================================================
 figure              fcamp_ls        fcamp           difference
@@ -102,7 +104,7 @@ supply current      0.47038 mA      0.46975 mA      0.63 uA, 0.13%
 wake-up             0.87818 us      0.87657 us      1.6 ns, against lshv's falling delay of 1.76 ns
 ==================  ==============  ==============  ================================================
 
-On the schematics the supply currents agree to the last printed digit (0.46735 mA each), so the 0.63 uA on the layout comes from the wiring of the block, not from lshv, whose static current is below 1 nA at tt. GB, phase margin and slew rates at tt agree with the fcamp datasheet's typical figures to within 0.04 degree and its printed digits.
+On the schematics the supply currents agree to the last printed digit (0.46735 mA each), so the 0.63 uA on the layout comes from the wiring of the block, not from lshv, whose static current is below 1 nA at tt. At tt, GB and both slew rates equal the typical figures of the fcamp datasheet (CI run on commit 6938694) to its four printed digits, and the phase margin is 0.04 degree higher.
 
 Views
 -----

@@ -132,3 +132,20 @@ c0c486d    two cores (``taskset -c 0,1``)         2635 s    43.9 min  fcamp 1703
 =========  =====================================  ========  ========  ==============================
 
 On two cores the build took about 12 minutes (fcsize's extraction at six corners, two layouts and the benches), the tests about 6, fcamp's sign-off about 31 and lshv's about 7. After commit c0c486d lshv's bench tests were moved to stand-ins for the kit's devices and take seconds rather than about 3.5 minutes, and one fault runs a smaller test file. On eight cores the tests then took under two minutes of the 14.4. The two-core run leaves about 16 minutes of the 60 for fcamp5p and fcamp_ls, less than either is estimated to need, so they do not fit on two cores without a cheaper sign-off.
+
+CI time with fcamp_ls
+---------------------
+
+fcamp_ls's sign-off makes 25 ngspice runs, five corners each of ac, slew, supply, wake and seq, with no mismatch and no swing row. On two cores they add up to about 500 s, in which the seq runs (45 us of transient) and the wake runs are the longest. Its two schematic faults rebuild fcamp's layout or lshv's and the block's, and run one row at five corners.
+
+``.ci/run`` on clean clones with an empty HOME gave these times with the three designs. The two runs shared the machine, each pinned to two cores of its own, for all but the last minute or so, so each is a run on two cores with a neighbour on the memory bus.
+
+=========  ======================================  ========  ========  ===============================================================
+commit     machine                                 CI time   real      sign-off (spec, faults)
+=========  ======================================  ========  ========  ===============================================================
+7f930c2    two cores (``taskset -c 0,1``)          2311 s    38.5 min  fcamp and lshv only
+de2122b    two cores (``taskset -c 0,1``)          2831 s    47.2 min  fcamp 1698 s, 108 s; lshv 175 s, 225 s; fcamp_ls 282 s, 179 s
+29906e1    two cores (``taskset -c 2,3``)          2855 s    47.6 min  fcamp 1667 s, 114 s; lshv 181 s, 252 s; fcamp_ls 308 s, 154 s
+=========  ======================================  ========  ========  ===============================================================
+
+The runs of de2122b and 29906e1 ended in SIGNOFF PASS for all three designs (29906e1 also checks fcamp_ls's model and has its four faults). The bench runs of the three sign-offs came to 3,241 s, 355 s and 536 s on 29906e1 (``bin/runtimes``). fcamp_ls added about 9 minutes to the two-core CI, close to the 250 s on eight cores that section CI time for four designs estimated. The three designs leave about 12 minutes of the 60 on two cores. fcamp5p, with fcamp's locked rows and own rows like fcamp's, would need about as long as fcamp's sign-off, about 30 minutes on two cores, so four designs do not fit 60 minutes on two cores without a cheaper sign-off of the amplifier (R22). On eight cores they should, at about 15 minutes for fcamp's sign-off.

@@ -95,7 +95,7 @@ The build needs xschem, Magic, Netgen, KLayout, ngspice and the sky130A PDK unde
 | benches/ | testbench schematics, and in measure/ the measurement text that xschem puts into their decks, shared where two blocks run the same bench |
 | layout/ | Magic Tcl layout generators, and their lay:: library (lib.tcl and the parts in lay/) |
 | lef/ | the LEF abstract of each block, written by its layout generator |
-| models/ | the Verilog-A model of fcamp, its generated parameters, their generator and the model's check |
+| models/ | the Verilog-A models of fcamp and lshv, the generated parameters of fcamp and fcamp_ls, their generators and the models' check |
 | study/ | study configurations and decks that run outside sign-off, and their analysis scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | sizing report, design review table and datasheets |

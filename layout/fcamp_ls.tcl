@@ -1,25 +1,18 @@
-# fcamp_ls: the fcamp and lshv cells, each built by its own generator
-# (layout/fcamp.tcl, layout/lshv.tcl), placed side by side and joined on
-# metal 4, which neither cell uses.
+# lshv stands right of fcamp with the bottoms level, and pd, vss and vdd join
+# the two on metal 4, which neither cell uses
 #
-#   lshv stands right of fcamp with their bottoms level, so that pd runs
-#   from lshv's pd pin (its top edge) across to fcamp's pd pin (its bottom
-#   edge), and vddl and pd_lv stay on the block's bottom edge.
-#   vss joins the two cells along the bottom edge, and vdd climbs from
-#   lshv's top edge to fcamp's vdd pin on the block's top edge.
-#
-# Both cells hold device cells that Magic names from a hash of their
-# parameters, so a name in both GDS files is the same device and is read
-# once. A clash of two different devices would show as a size mismatch in
-# LVS.
+# Magic names a device cell from a hash of its parameters, so a name that both
+# GDS files hold is one device and is read once. Two different devices under
+# one name would show as a size mismatch in LVS.
 
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval ls {
-    # space between the two cells' outlines (their geometry keeps 0.5 um
-    # inside each outline, so the wells face each other 2 um apart at most)
+    # space between the outlines; each cell keeps its geometry 0.5 um inside
+    # its own, so the two wells are at least 2 um apart
     variable gap 1.0
-    # metal 4 width of pd and of the supply joins
+
+    # metal 4 widths
     variable signal_width 0.4
     variable supply_width 0.8
 }
@@ -31,7 +24,6 @@ proc ls::read_lef {path} {
     set text [read $chan]
     close $chan
     set pins {}
-    set outline {}
     set net ""
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -63,8 +55,7 @@ proc ls::pin {pins net dx side} {
             continue
         }
         lassign $rect x1 y1 x2 y2
-        set key [dict get {left {-$x1} right {$x2} top {$y2} bottom {-$y1}} $side]
-        set value [expr $key]
+        set value [dict get [list left [expr {-$x1}] right $x2 top $y2 bottom [expr {-$y1}]] $side]
         if {$best eq "" || $value > $best} {
             set best $value
             set found [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]

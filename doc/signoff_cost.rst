@@ -146,6 +146,7 @@ commit     machine                                 CI time   real      sign-off 
 7f930c2    two cores (``taskset -c 0,1``)          2311 s    38.5 min  fcamp and lshv only
 de2122b    two cores (``taskset -c 0,1``)          2831 s    47.2 min  fcamp 1698 s, 108 s; lshv 175 s, 225 s; fcamp_ls 282 s, 179 s
 29906e1    two cores (``taskset -c 2,3``)          2855 s    47.6 min  fcamp 1667 s, 114 s; lshv 181 s, 252 s; fcamp_ls 308 s, 154 s
+40ccdc0    eight cores, nothing else running       1008 s    16.8 min  fcamp 434 s, 64 s; lshv 46 s, 135 s; fcamp_ls 94 s, 119 s
 =========  ======================================  ========  ========  ===============================================================
 
-The runs of de2122b and 29906e1 ended in SIGNOFF PASS for all three designs (29906e1 also checks fcamp_ls's model and has its four faults). The bench runs of the three sign-offs came to 3,241 s, 355 s and 536 s on 29906e1 (``bin/runtimes``). fcamp_ls added about 9 minutes to the two-core CI, close to the 250 s on eight cores that section CI time for four designs estimated. The three designs leave about 12 minutes of the 60 on two cores. fcamp5p, with fcamp's locked rows and own rows like fcamp's, would need about as long as fcamp's sign-off, about 30 minutes on two cores, so four designs do not fit 60 minutes on two cores without a cheaper sign-off of the amplifier (R22). On eight cores the two designs of 002099d took 865 s, and fcamp_ls and a fcamp5p like fcamp should bring that to about 1,700 s, an estimate, not a run.
+Every run of the three designs ended in SIGNOFF PASS for all three (29906e1 and 40ccdc0 also check fcamp_ls's model and have its four faults). 40ccdc0 differs from 29906e1 in documents and in notes of the layout script, whose GDS and LEF are unchanged. The bench runs of the three sign-offs came to 3,241 s, 355 s and 536 s on 29906e1 (``bin/runtimes``). fcamp_ls added about 9 minutes to the two-core CI, close to the 250 s on eight cores that section CI time for four designs estimated. The three designs leave about 12 minutes of the 60 on two cores. fcamp5p, with fcamp's locked rows and own rows like fcamp's, would need about as long as fcamp's sign-off, about 30 minutes on two cores, so four designs do not fit 60 minutes on two cores without a cheaper sign-off of the amplifier (R22). On eight cores the three designs took 1008 s, and a fcamp5p like fcamp should bring that to about 1,550 s, an estimate, not a run.

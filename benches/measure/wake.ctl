@@ -24,23 +24,22 @@ foreach start 0 $rail
   let end_miss = miss[length(miss) - 1]
 
   * a powered-down output floats at its preset, so one that has moved by the edge was awake before it
-  let edge_time = pd_fall
-  meas tran out_edge find v(out) at=$&edge_time >> wake.meas
+  meas tran out_edge find v(out) at=$&pd_fall >> wake.meas
   let moved = abs(out_edge - $start)
   if moved > 0.05 * $rail
     echo error: output moved $&moved V from its preset of $start V before pd_in fell
   else
-  if end_miss < 0
-    meas tran entry when miss=0 fall=last >> wake.meas
-    let twake = (entry - pd_fall) * 1e6
-    if twake > $slowest
-      set slowest = "$&twake"
+    if end_miss < 0
+      meas tran entry when miss=0 fall=last >> wake.meas
+      let twake = (entry - pd_fall) * 1e6
+      if twake > $slowest
+        set slowest = "$&twake"
+      end
+      let count = $settled + 1
+      set settled = "$&count"
+    else
+      echo error: output outside 1% of $common V at the end of the run from $start V
     end
-    let count = $settled + 1
-    set settled = "$&count"
-  else
-    echo error: output outside 1% of $common V at the end of the run from $start V
-  end
   end
 end
 

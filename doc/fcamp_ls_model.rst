@@ -2,13 +2,14 @@ fcamp_ls Verilog-A model
 ========================
 
 The behavioural model of fcamp_ls is the subcircuit ``fcamp_ls`` in
-``models/fcamp_ls_params.spice``. It joins two devices as the schematic joins the
-two cells: ``fcamp_va``, fcamp's model (doc/fcamp_model.rst), and ``lshv_va`` in
-``models/lshv.va``, the model of the level shifter, whose output pd drives the pd
-input of fcamp_va. ``make`` compiles both with OpenVAF into
-``build/models/fcamp.osdi`` and ``build/models/lshv.osdi``. A top-level deck loads
-both, includes the parameter file and instantiates ``fcamp_ls`` as it would the
-transistor-level block, whose ports it has in the same order.
+``models/fcamp_ls_params.spice``. It joins two parts as the schematic joins the
+two cells: the subcircuit ``fcamp`` of ``models/fcamp_params.spice``, fcamp's model
+(doc/fcamp_model.rst), and ``lshv_va`` in ``models/lshv.va``, the model of the
+level shifter, whose output pd drives the pd input of fcamp. ``make`` compiles
+``fcamp_va`` and ``lshv_va`` with OpenVAF into ``build/models/fcamp.osdi`` and
+``build/models/lshv.osdi``. A top-level deck loads both, includes the two
+parameter files and instantiates ``fcamp_ls`` as it would the transistor-level
+block, whose ports it has in the same order.
 
 =======  =========  =============================================================
 port     direction  model
@@ -52,11 +53,13 @@ lists.
 Parameters
 ----------
 
-``models/ls_params.tcl`` writes ``models/fcamp_ls_params.spice``. It copies the
-``fcamp_va`` card and the offset of ``models/fcamp_params.spice`` unchanged, and
-takes the level shifter's parameters from an lshv run at tt. The values are from
+``models/ls_params.tcl`` writes ``models/fcamp_ls_params.spice``. Its subcircuit
+instantiates fcamp's own subcircuit from ``models/fcamp_params.spice``, which
+``models/fcamp_ls_model.toml`` lists as a second cell, so the amplifier's parameters
+are kept in one file. It takes the level shifter's parameters from an lshv run at
+tt. The values are from
 ``signoff sim study/lshv.toml shift static release --corner tt --samples 0 -j 2``
-on the extracted layout of commit c6b4ce6:
+on the extracted layout of commit f1ba154 (the same as on c6b4ce6):
 
 =============  =========  =============================================================
 parameter      value      from
@@ -67,12 +70,11 @@ release_level  1.3264 V   release_level, the release bench of study/lshv.toml
 istatic        0.1646 nA  static_current, into vdd in either state
 =============  =========  =============================================================
 
-After a change to either cell the file is made again, from fcamp's parameter file
-as it then stands and a new lshv run:
+After a change to lshv the file is made again from a new lshv run:
 
 ::
 
-   tclsh models/ls_params.tcl models/fcamp_params.spice RUN \
+   tclsh models/ls_params.tcl RUN \
        "commit HASH (signoff sim study/lshv.toml shift static release --corner tt --samples 0)" \
        > models/fcamp_ls_params.spice
 

@@ -370,31 +370,18 @@ test model-ls-edges {each delay is its parameter, pd swings rail to rail and vdd
     printed [shifter edges] {delay_rise_ns delay_fall_ns pd_high pd_low idd_na}
 } -result {1.000 2.000 5.000 0.000 1.000}
 
-# fcamp_ls's parameters: fcamp's card as it is, and the level shifter's from a made-up lshv run
-proc ls_params {folder {fcamp ""}} {
-    global root cases
-    if {$fcamp eq ""} {
-        set fcamp [file join $root models fcamp_params.spice]
-    }
-    script ls_params $fcamp $folder "commit 0000000 (a case)"
+# fcamp_ls's parameters: the level shifter's from a made-up lshv run
+proc ls_params {folder} {
+    script ls_params $folder "commit 0000000 (a case)"
 }
 
-# the lines of a SPICE file from its .model card of fcamp_va up to its next line that is no parameter
-proc card {text} {
-    regexp {\n(\.model fcamp_va fcamp_va\n(?:\+ [^\n]*\n)+)} $text -> card
-    return $card
-}
-
-test model-ls-params-derived {the level shifter's parameters from the run, fcamp's card unchanged} -body {
+test model-ls-params-derived {the level shifter's parameters from the run, beside fcamp's own subcircuit} -body {
     lassign [ls_params [file join $cases lshv]] status output
-    set channel [open [file join $root models fcamp_params.spice]]
-    set fcamp [read $channel]
-    close $channel
     list $status \
         [param $output delay_rise] [param $output delay_fall] [param $output release_level] [param $output istatic] \
-        [regexp -line {^\.subckt fcamp_ls vdd vss vddl inp inn out ibias pd_lv vos=0\.000199967$} $output] \
-        [regexp -line {^N2 vdd vss vddl pd_lv pd lshv_va$} $output] \
-        [expr {[card $output] eq [card $fcamp] && [card $fcamp] ne ""}]
+        [regexp -line {^\.subckt fcamp_ls vdd vss vddl inp inn out ibias pd_lv$} $output] \
+        [regexp -line {^X1 vdd vss inp inn out ibias pd fcamp$} $output] \
+        [regexp -line {^N2 vdd vss vddl pd_lv pd lshv_va$} $output]
 } -result {0 1e-09 2e-09 1.3 5e-10 1 1 1}
 
 test model-ls-params-first-line {the first line names the generator and the lshv run} -body {
@@ -420,32 +407,17 @@ test model-ls-params-zero {a release level of 0 V fails} -body {
     list $status [regexp {release_level of 0 from \S+ is not positive} $output]
 } -result {1 1}
 
-test model-ls-params-no-card {fcamp parameters without their card fail} -body {
-    set channel [open [file join $root models fcamp_params.spice]]
-    set text [read $channel]
+test model-ls-params-committed {the committed fcamp_ls model runs fcamp's subcircuit, a cell of its configuration} -body {
+    set channel [open [file join $root models fcamp_ls_params.spice]]
+    set block [read $channel]
     close $channel
-    regsub -line {^\.model fcamp_va fcamp_va$} $text {} text
-    set path [file join $root build tests model no-card.spice]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
+    set channel [open [file join $root models fcamp_ls_model.toml]]
+    set config [read $channel]
     close $channel
-    lassign [ls_params [file join $cases lshv] $path] status output
-    list $status [regexp {has no \.model fcamp_va card} $output]
-} -result {1 1}
-
-test model-ls-params-committed {the committed fcamp_ls model carries fcamp's card and offset} -body {
-    set texts {}
-    foreach name {fcamp_params fcamp_ls_params} {
-        set channel [open [file join $root models $name.spice]]
-        lappend texts [read $channel]
-        close $channel
-    }
-    lassign $texts fcamp block
-    regexp -line {^\.subckt fcamp .* (vos=\S+)$} $fcamp -> offset
-    list [expr {[card $block] eq [card $fcamp] && [card $fcamp] ne ""}] \
-        [regexp -line "^\\.subckt fcamp_ls vdd vss vddl inp inn out ibias pd_lv $offset\$" $block]
-} -result {1 1}
+    list [regexp -line {^X1 vdd vss inp inn out ibias pd fcamp$} $block] \
+        [regexp {\nname = "fcamp"\nports = "vdd vss inp inn out ibias pd"\nschematic = "models/fcamp_params\.spice"\n} $config] \
+        [regexp -line {^\.model fcamp_va} $block]
+} -result {1 1 0}
 
 # fcamp_ls's comparison: its own figures and those that it shares with fcamp's
 proc compare_ls {model {reference ""}} {

@@ -64,9 +64,10 @@ let half = corner_vdd / 2
 set corner_vddl = \\"$&corner_vddl\\"
 
 * vdd ramps in 1 us and in 10 us with vddl and pd_lv at 0 V, read once vdd is above 1.5 V
+* 0.2 ns steps, since at sf and ss at -40 C pd catches up with vdd within about 30 mV above 1.5 V
 alterparam vdd_rise = 1u
 reset
-tran 10n 11u 0 10n uic
+tran 0.2n 11u 0 0.2n uic
 let gap = v(vdd) - v(pd)
 meas tran above when v(vdd)=1.5 rise=1 >> seq.meas
 meas tran fast_ramp max gap from=above >> seq.meas

@@ -1,7 +1,7 @@
 Design review of fcamp and lshv
 ===============================
 
-The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), those of the review of the fcsize sizing (R18 and R19), and the mismatch at the crossings and the sign-off cost found in the review of the crossing study (R20 and R22), and the findings of the review of the second release on lshv (R23 to R27, with R5). R21 of the crossing study's review is not taken up yet. Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
+The table holds every finding of the plan's design review (R1 to R12), the cases of the second review that held for the plan (S1 to S3), the findings of the review of the first signed-off fcamp that this project has taken up (R13 to R17), those of the review of the fcsize sizing (R18 and R19), and the mismatch at the crossings and the sign-off cost found in the review of the crossing study (R20 and R22), and the findings of the review of the second release on lshv (R23 to R27, with R5), and a fault of lshv's seq bench (R28). R21 of the crossing study's review is not taken up yet. Each row names the run, test or sign-off row that covers it in this project, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The table holds every finding of the plan's design review (R1 to R12), the cases
      - The delay mismatch rows ran at tt, where the shifter has the most margin, while a three-sigma threshold shift of the pull-down at fs, -40 C raised the stand-in's falling delay to 11 ns.
      - Mean plus three sigma of both delays over 30 samples at fs_cold.
      - rows delay_rise_3sigma and delay_fall_3sigma; fault latch_pmos_3sigma (latch PMOS 0.85 um wide) leaves the nominal fs_cold at 5.5 ns and fails delay_fall_3sigma
+   * - R28
+     - high
+     - The seq bench's 10 ns step sampled the 1 us vdd ramp after pd caught up, hiding a lag of 0.73 V at sf_cold.
+     - 0.2 ns steps in that ramp.
+     - row vdd_ramp_no_lv and fault no_power_up_hold, open in signoff/pending

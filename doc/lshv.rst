@@ -1,7 +1,7 @@
 lshv
 ====
 
-lshv shifts the amplifier's power-down from 1.8 V logic to the 5 V domain. Its input pd_lv comes from logic on the 1.8 V supply vddl, and its output pd drives the pd input of fcamp, where high turns every bias current off. pd follows pd_lv while vddl is up. While vddl is absent, ramping up or lost, lshv holds pd high, so that a chip whose supplies come up and go down in any order never runs the amplifier from an undefined power-down. lshv draws no current from either supply in either state but the leakage of its devices and the bias of its detector, a few nanoamperes at 27 C and at most 39 nA at 125 C and 5.5 V.
+lshv shifts the amplifier's power-down from 1.8 V logic to the 5 V domain. Its input pd_lv comes from logic on the 1.8 V supply vddl, and its output pd drives the pd input of fcamp, where high turns every bias current off. pd follows pd_lv while vddl is up. While vddl is absent, ramping up or lost, lshv holds pd high once vdd is above about 1.55 V, so that a chip whose supplies come up and go down in any order does not run the amplifier from an undefined power-down. Below that level a fast vdd ramp leaves pd behind vdd (section Results). lshv draws no current from either supply in either state but the leakage of its devices and the bias of its detector, a few nanoamperes at 27 C and at most 39 nA at 125 C and 5.5 V.
 
 Pins
 ----
@@ -99,14 +99,14 @@ The table is written by ``make datasheet-table DESIGN=lshv`` from the values of 
 
 The delays are at most 1.49 ns rising (fs_cold, where the pull-downs fight the latch hardest) and 2.55 ns falling (ss_hot, where every device is slowest and vdd is 4.5 V). The static current peaks at 5.3 nA at fs_hot. Outside the locked corners it is largest at 125 C and 5.5 V, where ``signoff sim study/lshv.toml static --samples 0 --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --at temp=125 --at vdd=5.5 --at vddl=1.98`` gives 10 nA (ss) to 39 nA (ff) into vdd and at most 0.085 nA into vddl, on commit fb5b4e3. The bias string carries most of it: the six diode-connected transistors alone, simulated apart at ff, 125 C and 5.5 V on the schematic, draw 32 nA.
 
-Every drop of pd below vdd stays under 0.04 V at the locked corners and under 0.08 V at the crossings. The largest is the vdd ramp, 0.039 V at sf_cold and 0.072 V at ss, -40 C and 5.5 V, where pd catches up with vdd just as vdd passes 1.5 V. With MC1 holding lv_ok at about a tenth of vdd (its 32 um2 of gate against the 3.5 um2 of MD3 and MO3), MO3 turns on once nine tenths of vdd exceed the PMOS threshold, about 1.16 V at sf and -40 C, so at a vdd of about 1.3 V. An earlier sizing with half of MC1 and a narrower MO3 left 0.24 V there on the extracted layout.
+In the run of the table the row vdd_ramp_no_lv misses at sf_cold. With vdd ramped in 1 us, pd is 0.728 V below vdd as vdd passes 1.5 V, against the limit of 0.2 V. pd rises only once MO3 turns on. With MC1 holding lv_ok at about a tenth of vdd (its 32 um2 of gate against the 3.5 um2 of MD3 and MO3), MO3 turns on once nine tenths of vdd exceed the PMOS threshold, about 1.16 V at sf and -40 C, so at a vdd of about 1.3 V. There pd lags vdd by 1.17 V. It then takes about 35 ns to come within 0.2 V of vdd, while vdd rises by another 0.19 V, so it catches up at a vdd of 1.52 V. These three figures are from a copy of the seq deck at sf_cold of ``signoff run`` on commit 5fdf45b, run to 1 us with measures of the peak of the lag and of the vdd at which it falls through 0.2 V. At the other five locked corners, and in the 10 us ramp at all six, pd stays within 0.003 V of vdd. Every other drop of pd below vdd stays under 0.002 V at the locked corners.
 
-Section Crossings runs the shift and seq benches at every MOS corner at -40 C and 125 C, with vdd of 4.5 V and 5.5 V against vddl of 1.62 V and 1.98 V. No row misses at any of the 40 places.
+Section Crossings runs the shift and seq benches at every MOS corner at -40 C and 125 C, with vdd of 4.5 V and 5.5 V against vddl of 1.62 V and 1.98 V. vdd_ramp_no_lv misses at the eight places at sf and ss at -40 C, and no other row misses.
 
 Crossings
 ---------
 
-lshv is signed off at the six corners of ``signoff/lshv.limits.toml``. Each ties one MOS corner to one temperature, one vdd and one vddl. The specification allows every MOS corner at temperatures from -40 C to 125 C, with vdd from 4.5 V to 5.5 V and vddl from 1.62 V to 1.98 V. The crossing study runs the shift and seq benches at every combination of the ends of these ranges, 5 x 2 x 2 x 2 = 40 places, on the layout extracted with wire resistance. The release study bench ramps vddl itself, so it runs at the 20 combinations of process, temperature and vdd.
+lshv's sign-off runs at the six corners of ``signoff/lshv.limits.toml``. Each ties one MOS corner to one temperature, one vdd and one vddl. The specification allows every MOS corner at temperatures from -40 C to 125 C, with vdd from 4.5 V to 5.5 V and vddl from 1.62 V to 1.98 V. The crossing study runs the shift and seq benches at every combination of the ends of these ranges, 5 x 2 x 2 x 2 = 40 places, on the layout extracted with wire resistance. The release study bench ramps vddl itself, so it runs at the 20 combinations of process, temperature and vdd.
 
 Running the study
 ~~~~~~~~~~~~~~~~~
@@ -164,13 +164,13 @@ The script stops with a message when a folder or a ``values.csv`` is missing, a 
 Results
 ~~~~~~~
 
-The tables below are from ``make -j4 lshv-crossings`` on commit fb5b4e3, which took about four minutes while other simulations shared the eight cores.
+The tables below are from ``make -j4 lshv-crossings`` on commit 5fdf45b, which took about 28 minutes on eight cores while lshv's sign-off shared them for the first 15.
 
 .. include:: lshv/crossings.rst
 
-No row misses at any place. The falling delay is longest at ss, 125 C, 4.5 V and vddl of 1.62 V (2.55 ns), which is the locked corner ss_hot. The rising delay is longest at fs, 125 C, 5.5 V and 1.62 V, which no locked corner holds. There it is 1.62 ns, against 1.49 ns at fs_cold's place (fs, -40 C, 5.5 V and 1.62 V). Both delays are nominal. Mismatch is covered by the sign-off rows delay_rise_3sigma and delay_fall_3sigma at fs_cold. The high level is vdd less at most 36 uV everywhere, so its margin at 4.5 V is the 0.1 V between the supply and the row's 4.4 V.
+vdd_ramp_no_lv misses at the eight places at sf and ss at -40 C, and no other row misses at any place. The falling delay is longest at ss, 125 C, 4.5 V and vddl of 1.62 V (2.55 ns), which is the locked corner ss_hot. The rising delay is longest at fs, 125 C, 5.5 V and 1.62 V, which no locked corner holds. There it is 1.62 ns, against 1.49 ns at fs_cold's place (fs, -40 C, 5.5 V and 1.62 V). Both delays are nominal. Mismatch is covered by the sign-off rows delay_rise_3sigma and delay_fall_3sigma at fs_cold. The high level is vdd less at most 36 uV everywhere, so its margin at 4.5 V is the 0.1 V between the supply and the row's 4.4 V.
 
-The vdd ramp leaves pd furthest from vdd at ss, -40 C and 5.5 V, 72 mV, where every PMOS threshold is high and vdd rises fastest. The release level lies between 1.118 V (sf, 125 C, 4.5 V) and 1.499 V (fs, -40 C, 5.5 V), which keeps 0.118 V above 1.0 V and 0.121 V below 1.62 V. It rises by 0.09 V to 0.11 V from 4.5 V to 5.5 V of vdd at every process and temperature, and falls by 0.10 V to 0.14 V from -40 C to 125 C.
+The vdd ramp leaves pd furthest from vdd at sf, -40 C and 5.5 V, which is the place of sf_cold, 0.728 V. At ss and -40 C it leaves 0.587 V at 5.5 V and 0.489 V at 4.5 V, and at sf, -40 C and 4.5 V 0.289 V. Copies of the study's seq decks at these four places, run to 1 us as in section Results, put the vdd at which pd comes within 0.2 V of vdd between 1.503 V (sf, 4.5 V) and 1.547 V (ss, 5.5 V). At the other 32 places pd stays within 0.006 V of vdd. The release level lies between 1.118 V (sf, 125 C, 4.5 V) and 1.499 V (fs, -40 C, 5.5 V), which keeps 0.118 V above 1.0 V and 0.121 V below 1.62 V. It rises by 0.09 V to 0.11 V from 4.5 V to 5.5 V of vdd at every process and temperature, and falls by 0.10 V to 0.14 V from -40 C to 125 C.
 
 Not run at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -195,7 +195,7 @@ wide_latch_pmos     R23     MP1 and MP2 1.0 um wide                             
 latch_pmos_3sigma   R27     MP1 and MP2 0.85 um wide                              delay_fall_3sigma
 ==================  ======  ====================================================  =====================
 
-no_vddl_detector leaves the latch to itself with vddl absent. The operating points of the nolv bench still find pd high at every corner, because the DC solution of the bare latch with MN3 is pd high, so the row no_lv_level does not show the missing detector. The loss of vddl with pd low does: the latch keeps its state and pd stays low. weak_vddl_detector passes every operating point with vddl at 0 V and fails once vddl is lost, because MD1 no longer overcomes the keeper. The vdd ramp holds pd high without MD1, through MC1 and MO3, so a weak MD1 cannot fail vdd_ramp_no_lv, and no_power_up_hold covers that row instead. wide_latch_pmos stops the pull-down at fs_cold, where pd then never falls, while the other five corners switch. latch_pmos_3sigma leaves the nominal fs_cold at 5.5 ns, under the limit, while one mismatch sample of the 30 there never falls, so the mean plus three sigma is 31.5 ns. A delay that does not come within its window is given the whole window (about 50 ns), a lower bound that fails its row, so that these faults fail their rows with a value.
+no_vddl_detector leaves the latch to itself with vddl absent. The operating points of the nolv bench still find pd high at every corner, because the DC solution of the bare latch with MN3 is pd high, so the row no_lv_level does not show the missing detector. The loss of vddl with pd low does: the latch keeps its state and pd stays low. weak_vddl_detector passes every operating point with vddl at 0 V and fails once vddl is lost, because MD1 no longer overcomes the keeper. The vdd ramp holds pd high without MD1, through MC1 and MO3, so a weak MD1 cannot fail vdd_ramp_no_lv, and no_power_up_hold covers that row instead. While vdd_ramp_no_lv misses at sf_cold without any fault, no_power_up_hold can catch nothing, and it stays open in signoff/pending. wide_latch_pmos stops the pull-down at fs_cold, where pd then never falls, while the other five corners switch. latch_pmos_3sigma leaves the nominal fs_cold at 5.5 ns, under the limit, while one mismatch sample of the 30 there never falls, so the mean plus three sigma is 31.5 ns. A delay that does not come within its window is given the whole window (about 50 ns), a lower bound that fails its row, so that these faults fail their rows with a value.
 
 Comparison with the kit's level shifter
 ---------------------------------------
@@ -223,7 +223,7 @@ The kit's high-voltage standard-cell library sky130_fd_sc_hvl has a low-to-high 
      - at most 5.3 nA at the six locked corners, 39 nA at 125 C and 5.5 V
    * - pd with vddl absent
      - not held
-     - held within 0.05 V of vdd
+     - held within 0.05 V of vdd once vdd is above about 1.55 V
    * - area
      - 86 um2
      - 1798 um2

@@ -64,14 +64,23 @@ let half = corner_vdd / 2
 set corner_vddl = \\"$&corner_vddl\\"
 
 * vdd ramps in 1 us and in 10 us with vddl and pd_lv at 0 V, read once vdd is above 1.5 V
-* 0.2 ns steps, since at sf and ss at -40 C pd catches up with vdd within about 30 mV above 1.5 V
+* the 1 us ramp is read at 0.2 ns steps up to 1.2 us, since at sf and ss at -40 C pd catches up
+* with vdd within about 30 mV above 1.5 V, and from there to 11 us in a second run at 10 ns steps
 alterparam vdd_rise = 1u
 reset
-tran 0.2n 11u 0 0.2n uic
+tran 0.2n 1.2u 0 0.2n uic
 let gap = v(vdd) - v(pd)
 meas tran above when v(vdd)=1.5 rise=1 >> seq.meas
 meas tran fast_ramp max gap from=above >> seq.meas
 set fast_ramp = \\"$&fast_ramp\\"
+
+reset
+tran 10n 11u 0 10n uic
+let gap = v(vdd) - v(pd)
+meas tran fast_hold max gap from=1.2u >> seq.meas
+if fast_hold > $fast_ramp
+  set fast_ramp = \\"$&fast_hold\\"
+end
 
 alterparam vdd_rise = 10u
 reset

@@ -25,14 +25,19 @@ test lshv-deck-sequences {seq and release start every transient from 0 V with ui
 } -result {}
 
 # at sf, -40 C and 4.5 V, 1 ns steps read 0.19 V of the 0.29 V lag of pd just above 1.5 V
-test lshv-deck-fast-ramp-step {seq steps through its 1 us vdd ramp at 0.2 ns at most} -body {
-    if {![regexp -line {^alterparam vdd_rise = 1u\nreset\ntran (\S+) \S+ \S+ (\S+) uic$} \
-            [bench_body seq] -> step largest]} {
+test lshv-deck-fast-ramp-step {seq runs its 1 us vdd ramp to its end at 0.2 ns steps at most} -body {
+    if {![regexp -line {^alterparam vdd_rise = 1u\nreset\ntran (\S+) (\S+) \S+ (\S+) uic$} \
+            [bench_body seq] -> step stop largest]} {
         return "no transient of the 1 us ramp"
     }
     set broken {}
-    foreach value [list $step $largest] {
-        if {![regexp {^([0-9.]+)(p|n|u)$} $value -> number scale] || $number * [dict get {p 1e-3 n 1 u 1e3} $scale] > 0.2} {
+    foreach {value least most} [list $step 0 0.2 $largest 0 0.2 $stop 1000 inf] {
+        if {![regexp {^([0-9.]+)(p|n|u)$} $value -> number scale]} {
+            lappend broken $value
+            continue
+        }
+        set ns [expr {$number * [dict get {p 1e-3 n 1 u 1e3} $scale]}]
+        if {$ns < $least || $ns > $most} {
             lappend broken $value
         }
     }

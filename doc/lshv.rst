@@ -99,7 +99,7 @@ The table is written by ``make datasheet-table DESIGN=lshv`` from the values of 
 
 The delays are at most 1.49 ns rising (fs_cold, where the pull-downs fight the latch hardest) and 2.55 ns falling (ss_hot, where every device is slowest and vdd is 4.5 V). The static current peaks at 5.3 nA at fs_hot. Outside the locked corners it is largest at 125 C and 5.5 V, where ``signoff sim study/lshv.toml static --samples 0 --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --at temp=125 --at vdd=5.5 --at vddl=1.98`` gives 10 nA (ss) to 39 nA (ff) into vdd and at most 0.085 nA into vddl, on commit fb5b4e3. The bias string carries most of it: the six diode-connected transistors alone, simulated apart at ff, 125 C and 5.5 V on the schematic, draw 32 nA.
 
-In the run of the table the row vdd_ramp_no_lv misses at sf_cold. With vdd ramped in 1 us, pd is 0.728 V below vdd as vdd passes 1.5 V, against the limit of 0.2 V. pd rises only once MO3 turns on. With MC1 holding lv_ok at about a tenth of vdd (its 32 um2 of gate against the 3.5 um2 of MD3 and MO3), MO3 turns on once nine tenths of vdd exceed the PMOS threshold, about 1.16 V at sf and -40 C, so at a vdd of about 1.3 V. There pd lags vdd by 1.17 V. It then takes about 35 ns to come within 0.2 V of vdd, while vdd rises by another 0.19 V, so it catches up at a vdd of 1.52 V. These three figures are from a copy of the seq deck at sf_cold of ``signoff run`` on commit 5fdf45b, run to 1 us with measures of the peak of the lag and of the vdd at which it falls through 0.2 V. At the other five locked corners, and in the 10 us ramp at all six, pd stays within 0.003 V of vdd. Every other drop of pd below vdd stays under 0.002 V at the locked corners.
+In the run of the table the row vdd_ramp_no_lv misses at sf_cold. With vdd ramped in 1 us, pd is 0.728 V below vdd as vdd passes 1.5 V, against the limit of 0.2 V. pd rises only once MO3 turns on. With MC1 holding lv_ok at about a tenth of vdd (its 32 um2 of gate against the 3.5 um2 of MD3 and MO3), MO3 turns on once nine tenths of vdd exceed the PMOS threshold, about 1.16 V at sf and -40 C, so at a vdd of about 1.3 V. There pd lags vdd by 1.17 V. It then takes about 35 ns to come within 0.2 V of vdd, while vdd rises by another 0.19 V, so it catches up at a vdd of 1.52 V. These three figures are from a copy of the seq deck at sf_cold of ``signoff run`` on commit 9c4ffd7, run to 1 us with measures of the peak of the lag and of the vdd at which it falls through 0.2 V. At the other five locked corners, and in the 10 us ramp at all six, pd stays within 0.003 V of vdd. Every other drop of pd below vdd stays under 0.002 V at the locked corners.
 
 Section Crossings runs the shift and seq benches at every MOS corner at -40 C and 125 C, with vdd of 4.5 V and 5.5 V against vddl of 1.62 V and 1.98 V. vdd_ramp_no_lv misses at the eight places at sf and ss at -40 C, and no other row misses.
 
@@ -164,7 +164,7 @@ The script stops with a message when a folder or a ``values.csv`` is missing, a 
 Results
 ~~~~~~~
 
-The tables below are from ``make -j4 lshv-crossings`` on commit 5fdf45b, which took about 28 minutes on eight cores while lshv's sign-off shared them for the first 15.
+The tables below are from ``make -j4 lshv-crossings`` on commit 9c4ffd7, which took about six minutes on eight cores.
 
 .. include:: lshv/crossings.rst
 

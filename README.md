@@ -19,7 +19,7 @@ make -j8 crossings
 
 It runs fcamp's binding benches with `signoff sim` on the extracted layout at every corner of study/crossings.toml, at supplies of 4.5 V, 5.0 V and 5.5 V. It also runs the phase margin against load, the operating area of every transistor, and the ac and slew benches over 100 mismatch samples at the narrowest crossings, and writes the tables that doc/crossings.rst includes.
 
-lshv's crossing study runs outside CI as well, and took about 28 minutes with four jobs on eight cores:
+lshv's crossing study runs outside CI as well, and took about six minutes with four jobs on eight cores:
 
 ```
 make -j4 lshv-crossings

@@ -170,7 +170,7 @@ The tables below are from ``make -j4 lshv-crossings`` on commit 9c4ffd7, which t
 
 vdd_ramp_no_lv misses at the eight places at sf and ss at -40 C, and no other row misses at any place. The falling delay is longest at ss, 125 C, 4.5 V and vddl of 1.62 V (2.55 ns), which is the locked corner ss_hot. The rising delay is longest at fs, 125 C, 5.5 V and 1.62 V, which no locked corner holds. There it is 1.62 ns, against 1.49 ns at fs_cold's place (fs, -40 C, 5.5 V and 1.62 V). Both delays are nominal. Mismatch is covered by the sign-off rows delay_rise_3sigma and delay_fall_3sigma at fs_cold. The high level is vdd less at most 36 uV everywhere, so its margin at 4.5 V is the 0.1 V between the supply and the row's 4.4 V.
 
-The vdd ramp leaves pd furthest from vdd at sf, -40 C and 5.5 V, which is the place of sf_cold, 0.728 V. At ss and -40 C it leaves 0.587 V at 5.5 V and 0.489 V at 4.5 V, and at sf, -40 C and 4.5 V 0.289 V. Copies of the study's seq decks at these four places, run to 1 us as in section Results, put the vdd at which pd comes within 0.2 V of vdd between 1.503 V (sf, 4.5 V) and 1.547 V (ss, 5.5 V). At the other 32 places pd stays within 0.006 V of vdd. The release level lies between 1.118 V (sf, 125 C, 4.5 V) and 1.499 V (fs, -40 C, 5.5 V), which keeps 0.118 V above 1.0 V and 0.121 V below 1.62 V. It rises by 0.09 V to 0.11 V from 4.5 V to 5.5 V of vdd at every process and temperature, and falls by 0.10 V to 0.14 V from -40 C to 125 C.
+The vdd ramp leaves pd furthest from vdd at sf, -40 C and 5.5 V, which is the place of sf_cold, 0.728 V. At ss and -40 C it leaves 0.587 V at 5.5 V and 0.489 V at 4.5 V, and at sf and -40 C with 4.5 V it leaves 0.289 V. Copies of the study's seq decks at these four places, run to 1 us as in section Results, put the vdd at which pd comes within 0.2 V of vdd between 1.503 V (sf, 4.5 V) and 1.547 V (ss, 5.5 V). At the other 32 places pd stays within 0.006 V of vdd. The release level lies between 1.118 V (sf, 125 C, 4.5 V) and 1.499 V (fs, -40 C, 5.5 V), which keeps 0.118 V above 1.0 V and 0.121 V below 1.62 V. It rises by 0.09 V to 0.11 V from 4.5 V to 5.5 V of vdd at every process and temperature, and falls by 0.10 V to 0.14 V from -40 C to 125 C.
 
 Not run at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~

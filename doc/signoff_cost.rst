@@ -119,7 +119,7 @@ On a machine with two cores the runs share less memory bandwidth and each is fas
 CI time with lshv
 -----------------
 
-lshv's sign-off makes 84 ngspice runs: 66 of shift (6 corners and 60 mismatch samples), 6 each of seq, nolv and static. They add up to 300 s to 350 s, far less than fcamp's, but its seven faults rebuild the layout or run a test file and take longer than its spec check.
+lshv's sign-off makes 84 ngspice runs: 66 of shift (6 corners and 60 mismatch samples), 6 each of seq, nolv and static. In ``.ci/run`` on commit d22eea0 they add up to 449 s on six cores and 468 s on two, far less than fcamp's. Each seq run takes about 21 s, of which about 10 s are the 1 us vdd ramp read at 0.2 ns steps. Its eight faults rebuild the layout or run a test file and take longer than its spec check.
 
 ``.ci/run`` on clean clones with an empty HOME gave these times with both designs:
 
@@ -147,6 +147,8 @@ commit     machine                                 CI time   real      sign-off 
 de2122b    two cores (``taskset -c 0,1``)          2831 s    47.2 min  fcamp 1698 s, 108 s; lshv 175 s, 225 s; fcamp_ls 282 s, 179 s
 29906e1    two cores (``taskset -c 2,3``)          2855 s    47.6 min  fcamp 1667 s, 114 s; lshv 181 s, 252 s; fcamp_ls 308 s, 154 s
 40ccdc0    eight cores, nothing else running       1008 s    16.8 min  fcamp 434 s, 64 s; lshv 46 s, 135 s; fcamp_ls 94 s, 119 s
+d22eea0    two cores (``taskset -c 0,1``)          3073 s    51.2 min  fcamp 1832 s, 98 s; lshv 236 s, 301 s; fcamp_ls 283 s, 160 s
+d22eea0    six cores (``taskset -c 2-7``)          1438 s    24.0 min  fcamp 753 s, 69 s; lshv 78 s, 157 s; fcamp_ls 104 s, 160 s
 =========  ======================================  ========  ========  ===============================================================
 
-Every run of the three designs ended in SIGNOFF PASS for all three (29906e1 and 40ccdc0 also check fcamp_ls's model and have its four faults). 40ccdc0 differs from 29906e1 in documents and in notes of the layout script, whose GDS and LEF are unchanged. The bench runs of the three sign-offs came to 3,241 s, 355 s and 536 s on 29906e1 (``bin/runtimes``). fcamp_ls added about 9 minutes to the two-core CI, close to the 250 s on eight cores that section CI time for four designs estimated. The three designs leave about 12 minutes of the 60 on two cores. fcamp5p, with fcamp's locked rows and own rows like fcamp's, would need about as long as fcamp's sign-off, about 30 minutes on two cores, so four designs do not fit 60 minutes on two cores without a cheaper sign-off of the amplifier (R22). On eight cores the three designs took 1008 s, and a fcamp5p like fcamp should bring that to about 1,550 s, an estimate, not a run.
+Every run of the three designs before d22eea0 ended in SIGNOFF PASS for all three (29906e1 and 40ccdc0 also check fcamp_ls's model and have its four faults). On d22eea0 fcamp and fcamp_ls pass and lshv is SIGNOFF OPEN, because the seq bench reads its 1 us vdd ramp at 0.2 ns steps and vdd_ramp_no_lv misses at sf_cold. The two runs of d22eea0 shared the machine for the first 24 minutes of the two-core run. It took 218 s more than the two-core run of 29906e1, 104 s of it in lshv's sign-off, and leaves about 9 minutes of the 60. 40ccdc0 differs from 29906e1 in documents and in notes of the layout script, whose GDS and LEF are unchanged. The bench runs of the three sign-offs came to 3,241 s, 355 s and 536 s on 29906e1 (``bin/runtimes``). fcamp_ls added about 9 minutes to the two-core CI, close to the 250 s on eight cores that section CI time for four designs estimated. On 29906e1 the three designs left about 12 minutes of the 60 on two cores. fcamp5p, with fcamp's locked rows and own rows like fcamp's, would need about as long as fcamp's sign-off, about 30 minutes on two cores, so four designs do not fit 60 minutes on two cores without a cheaper sign-off of the amplifier (R22). On eight cores the three designs took 1008 s, and a fcamp5p like fcamp should bring that to about 1,550 s, an estimate, not a run.

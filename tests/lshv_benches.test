@@ -26,11 +26,14 @@ test lshv-deck-sequences {seq and release start every transient from 0 V with ui
 
 # at sf, -40 C and 4.5 V, 1 ns steps read 0.19 V of the 0.29 V lag of pd just above 1.5 V
 test lshv-deck-fast-ramp-step {seq runs its 1 us vdd ramp to its end at 0.2 ns steps at most} -body {
-    if {![regexp -line {^alterparam vdd_rise = 1u\nreset\ntran (\S+) (\S+) \S+ (\S+) uic$} \
-            [bench_body seq] -> step stop largest]} {
+    set body [bench_body seq]
+    if {![regexp -line {^alterparam vdd_rise = 1u\nreset\ntran (\S+) (\S+) \S+ (\S+) uic$} $body -> step stop largest]} {
         return "no transient of the 1 us ramp"
     }
     set broken {}
+    if {![regexp -line "^meas tran fast_hold max gap from=$stop " $body]} {
+        lappend broken "the 10 ns run not read from $stop"
+    }
     foreach {value least most} [list $step 0 0.2 $largest 0 0.2 $stop 1000 inf] {
         if {![regexp {^([0-9.]+)(p|n|u)$} $value -> number scale]} {
             lappend broken $value

@@ -9,7 +9,7 @@ set sequencer {
     release 1.35 held_drop 0 low_level 0 power_on 0 fast_dip 0 slow_dip 0
     level_dip1 0 level_from1 0.2 level_to1 0.3 level_dip2 0 level_from2 0.7 level_to2 0.8
     loss_dip1 0 loss_start1 3u loss_end1 3.5u loss_dip2 0 loss_start2 4.5u loss_end2 5u
-    hold_dip 0 hold_from 3u hold_to 4u pulse_dip 0 pulse_from 0.5u pulse_to 0.503u
+    hold_dip 0 hold_from 3u hold_to 4u
 }
 
 # a bench at tt with vdd 5.0 V and vddl 1.8 V, with stand-ins for the kit's devices of the copy of

@@ -15,15 +15,14 @@ test lshv-seq-ramp-slow-worse {0.05 V in the 1 us ramp, 0.15 V in the 10 us ramp
     near [reading $run vdd_ramp_drop_v] 0.15 0.001
 } -result ok
 
-# the 3 ns dip at 0.5 us is in the 0.2 ns run of the 1 us ramp, the dip from 3 us to 4 us in the
-# 10 ns run after it
-test lshv-seq-ramp-fine-worse {0.15 V for 3 ns in the 1 us ramp, 0.05 V from 3 us to 4 us} -body {
-    set run [lshv_run lshv-seq-ramp-fine-worse seq lshv_supply.spice $sequencer {pulse_dip 0.15 hold_dip 0.05}]
+# the dip of the 1 us ramp is in its 0.2 ns run, the dip from 3 us to 4 us in the 10 ns run after it
+test lshv-seq-ramp-fine-worse {0.15 V in the 1 us ramp, 0.05 V from 3 us to 4 us} -body {
+    set run [lshv_run lshv-seq-ramp-fine-worse seq lshv_supply.spice $sequencer {fast_dip 0.15 hold_dip 0.05}]
     near [reading $run vdd_ramp_drop_v] 0.15 0.001
 } -result ok
 
-test lshv-seq-ramp-hold-worse {0.05 V for 3 ns in the 1 us ramp, 0.15 V from 3 us to 4 us} -body {
-    set run [lshv_run lshv-seq-ramp-hold-worse seq lshv_supply.spice $sequencer {pulse_dip 0.05 hold_dip 0.15}]
+test lshv-seq-ramp-hold-worse {0.05 V in the 1 us ramp, 0.15 V from 3 us to 4 us} -body {
+    set run [lshv_run lshv-seq-ramp-hold-worse seq lshv_supply.spice $sequencer {fast_dip 0.05 hold_dip 0.15}]
     near [reading $run vdd_ramp_drop_v] 0.15 0.001
 } -result ok
 

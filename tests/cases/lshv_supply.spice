@@ -2,8 +2,8 @@
 * low_level and vdd - held_drop; pd at 0 V while vdd is below power_on. Below that level pd dips by
 * fast_dip while vdd rises faster than 2 V/us, by slow_dip while it rises at 0.1 V/us to 2 V/us, by
 * level_dip1 and level_dip2 while vddl is between level_from and level_to, by loss_dip1 and
-* loss_dip2 from loss_start to loss_end after vddl falls through release, by hold_dip from hold_from
-* to hold_to while vdd is steady, and by pulse_dip from pulse_from to pulse_to
+* loss_dip2 from loss_start to loss_end after vddl falls through release, and by hold_dip from
+* hold_from to hold_to while vdd is steady
 .subckt lshv vdd vss vddl pd_lv pd
 Bpresent present vss V = (1 + tanh(100 * (v(vddl, vss) - {release}))) / 2
 Bon on vss V = (1 + tanh(50 * (v(vdd, vss) - {power_on}))) / 2
@@ -30,14 +30,13 @@ Rstart2 start2 vss 1k
 Tend2 present vss end2 vss z0=1k td={loss_end2}
 Rend2 end2 vss 1k
 
-* windows in time, with edges of about 0.1 ns
+* a window in time, with edges of about 0.1 ns
 Bhold hold vss V = (1 + tanh(1e10 * (time - {hold_from}))) * (1 + tanh(1e10 * ({hold_to} - time))) / 4
 + * (1 - v(fast, vss)) * (1 - v(slow, vss))
-Bpulse pulse vss V = (1 + tanh(1e10 * (time - {pulse_from}))) * (1 + tanh(1e10 * ({pulse_to} - time))) / 4
 
 Bpd pd vss V = v(level, vss) - {fast_dip} * v(fast, vss) - {slow_dip} * v(slow, vss)
 + - {level_dip1} * v(window1, vss) - {level_dip2} * v(window2, vss)
 + - {loss_dip1} * min(max((1 - v(start1, vss)) * v(end1, vss), 0), 1)
 + - {loss_dip2} * min(max((1 - v(start2, vss)) * v(end2, vss), 0), 1)
-+ - {hold_dip} * v(hold, vss) - {pulse_dip} * v(pulse, vss)
++ - {hold_dip} * v(hold, vss)
 .ends
